@@ -1,15 +1,18 @@
 # ourpulsebuck build
 
 PDK_ROOT ?= /opt/pdk
-XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-BUILD    := build
+export PDK_ROOT
+XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+BUILD     := build
+CONFIG    := signoff/ourpulsebuck.toml
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists clean
+.PHONY: all netlists synth test test-rtl test-measure typical signoff clean
 
-all: netlists
+all: netlists synth
 
 netlists: $(NETLISTS)
 
@@ -20,6 +23,36 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
+
+# synthesise the sequencer onto kit cells and write it as SPICE
+synth: $(BUILD)/synth/sequencer.spice
+
+$(BUILD)/synth/sequencer.spice: rtl/sequencer.sv synth/sequencer.tcl synth/write_spice.tcl
+	@mkdir -p $(@D)
+	SYNTH_OUT=$(@D) TMPDIR=/tmp yosys -q -l $(@D)/yosys.log -c synth/sequencer.tcl
+	tclsh synth/write_spice.tcl $(@D)/sequencer.json sequencer $(KIT_CELLS) $@
+
+# project tests: RTL in Icarus, measurement scripts on known records
+test: test-rtl test-measure
+
+test-rtl:
+	@mkdir -p $(BUILD)/tests
+	iverilog -g2012 -Wall -o $(BUILD)/tests/sequencer_tb.vvp rtl/sequencer.sv tests/rtl/sequencer_tb.sv
+	vvp -n $(BUILD)/tests/sequencer_tb.vvp | tee $(BUILD)/tests/sequencer_tb.log
+	@grep -q "^[0-9]* passed, 0 failed" $(BUILD)/tests/sequencer_tb.log
+	iverilog -g2012 -Wall -o $(BUILD)/tests/sequencer_reset_tb.vvp rtl/sequencer.sv tests/rtl/sequencer_reset_tb.sv
+	vvp -n $(BUILD)/tests/sequencer_reset_tb.vvp | tee $(BUILD)/tests/sequencer_reset_tb.log
+	@grep -q "^unknown_outputs = 0$$" $(BUILD)/tests/sequencer_reset_tb.log
+
+test-measure:
+	tclsh tests/measure/test_converter.tcl
+
+# converter at the typical corner, 10 and 50 mA
+typical: all
+	signoff sim $(CONFIG) steady --corner tt --at iload=10m,50m
+
+signoff: all
+	signoff run $(CONFIG)
 
 clean:
 	rm -rf $(BUILD)

@@ -1,0 +1,41 @@
+* ourpulsebuck board, package and sources
+* The deck sets t_en (EN rising) and t_off (EN falling) before this file.
+
+* supply and board capacitor
+vsupply supply 0 {vdd}
+rsupply supply board 10m
+cboard board board_esr 10u
+rboard_esr board_esr 0 5m
+
+* bond wires
+lvin board vin_bond 0.5n
+rvin vin_bond vin 25m
+lpgnd 0 pgnd_bond 0.5n
+rpgnd pgnd_bond pgnd 25m
+lavdd board avdd_bond 1n
+ravdd avdd_bond avdd 100m
+lavss 0 avss_bond 1n
+ravss avss_bond avss 100m
+lsw sw sw_bond 0.5n
+rsw sw_bond coil_in 25m
+
+* coil and output capacitor
+lcoil coil_in coil_mid 2.2u
+rcoil coil_mid coil_out 0.1
+vil coil_out vout 0
+cout vout vout_esr 1u
+rout_esr vout_esr 0 20m
+rfb vout fb 0.1
+
+* reference, clock, enable and reset through their source impedances
+vreference vref_source 0 0.6
+rreference vref_source vref 10k
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+rclock clock_source clk 100
+venable enable_source 0 pwl(0 0 {t_en} 0 {t_en + 10n} {vdd} {t_off} {vdd} {t_off + 10n} 0)
+renable enable_source en 1k
+vreset reset_source 0 pwl(0 0 50n 0 60n {vdd})
+rreset reset_source rst_n 1k
+cpgood pgood 0 1p
+
+xdut vin pgnd avdd avss sw fb vref clk en rst_n pgood ourpulsebuck

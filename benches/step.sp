@@ -1,0 +1,33 @@
+* ourpulsebuck load step from 10 to 100 mA
+
+.param t_en = 100n
+.param t_off = 1
+.param t_load = 3.5u
+.param t_step = 16u
+
+.include $ROOT/spice/ourpulsebuck.spice
+.include $ROOT/benches/board.spice
+
+* 10 mA from a resistor, 90 mA more from a current step with 100 ns edges
+.ic v(vout)=1.2 v(vout_esr)=1.2 v(fb)=1.2
+vload_gate load_gate 0 pwl(0 0 {t_load} 0 {t_load + 100n} 1)
+sload vout load_node load_gate 0 load_switch
+.model load_switch sw vt=0.5 vh=0.1 ron=1m roff=1g
+rload load_node 0 120
+istep vout 0 pwl(0 0 {t_step} 0 {t_step + 100n} 90m)
+vstep_mark step_mark 0 pwl(0 0 {t_step} 0 {t_step + 100n} 1)
+
+.tran 1n {t_step + 12u}
+
+.control
+set num_threads=1
+save v(vout) v(xdut.gp) v(supply) v(step_mark)
+run
+let vout = v(vout)
+let step = v(step_mark)
+let hs = 1 - v(xdut.gp) / v(supply)
+set wr_singlescale
+set wr_vecnames
+wrdata step.dat vout step hs
+.endc
+.end
