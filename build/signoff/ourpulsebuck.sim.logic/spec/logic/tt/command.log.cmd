@@ -1,1 +1,0 @@
-cd /work/main && bash -e -o pipefail -c 'tclsh benches/logic.tcl'
