@@ -4,13 +4,14 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 XSCHEMRC  := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 KIT_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 BUILD     := build
 CONFIG    := signoff/ourpulsebuck.toml
 
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists synth test test-rtl test-measure typical signoff clean
+.PHONY: all netlists synth test test-rtl test-gates test-measure typical signoff clean
 
 all: netlists synth
 
@@ -32,8 +33,8 @@ $(BUILD)/synth/sequencer.spice: rtl/sequencer.sv synth/sequencer.tcl synth/write
 	SYNTH_OUT=$(@D) TMPDIR=/tmp yosys -q -l $(@D)/yosys.log -c synth/sequencer.tcl
 	tclsh synth/write_spice.tcl $(@D)/sequencer.json sequencer $(KIT_CELLS) $@
 
-# project tests: RTL in Icarus, measurement scripts on known records
-test: test-rtl test-measure
+# project tests: RTL and gate netlist in Icarus, measurement scripts on known records
+test: test-rtl test-gates test-measure
 
 test-rtl:
 	@mkdir -p $(BUILD)/tests
@@ -43,6 +44,14 @@ test-rtl:
 	iverilog -g2012 -Wall -o $(BUILD)/tests/sequencer_reset_tb.vvp rtl/sequencer.sv tests/rtl/sequencer_reset_tb.sv
 	vvp -n $(BUILD)/tests/sequencer_reset_tb.vvp | tee $(BUILD)/tests/sequencer_reset_tb.log
 	@grep -q "^unknown_outputs = 0$$" $(BUILD)/tests/sequencer_reset_tb.log
+
+test-gates: synth
+	@mkdir -p $(BUILD)/tests
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DGATE_LEVEL -o $(BUILD)/tests/sequencer_gates.vvp \
+	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v \
+	  $(BUILD)/synth/sequencer.v tests/rtl/sequencer_tb.sv
+	vvp -n $(BUILD)/tests/sequencer_gates.vvp | tee $(BUILD)/tests/sequencer_gates.log
+	@grep -q "^[0-9]* passed, 0 failed" $(BUILD)/tests/sequencer_gates.log
 
 test-measure:
 	tclsh tests/measure/test_converter.tcl

@@ -37,9 +37,12 @@ module sequencer (
   logic [1:0] req_sync;
   logic       gated_clk;
 
-  // gate the clock while parked so that nothing toggles in shutdown
+  // run the clock only while a step is unfinished, so that nothing toggles
+  // while parked or while regulating
   logic busy;
-  assign busy = en | en_sync[0] | en_sync[1] | (state != OFF);
+  assign busy = (en != en_sync[0]) || (en_sync[0] != en_sync[1])
+             || (state == OFF && en_sync[1]) || (state == RUN && !en_sync[1])
+             || (state != OFF && state != RUN);
 
   clock_gate gate (
     .clk    (clk),
@@ -71,7 +74,7 @@ module sequencer (
       bias_en <= 1'b0;
       cmp_en  <= 1'b0;
       drv_en  <= 1'b0;
-      soft_start    <= 1'b0;
+      soft_start <= 1'b0;
       pgood   <= 1'b0;
     end else if (!en_sync[1] && state != OFF && state != PARK) begin
       state  <= PARK;

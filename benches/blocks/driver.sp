@@ -54,6 +54,8 @@ meas tran t_gn50f when v(gn)=$&th50 fall=1
 meas tran t_gn10f when v(gn)=$&th10 fall=1
 meas tran t_gp90f2 when v(gp)=$&th90 fall=2
 meas tran il_max max i(l1) from=0 to=650n
+* driver supply energy over the two switching cycles (gate charge, Miller charge and crowbar)
+meas tran q_drv integ i(vmdrv) from=20n to=640n
 meas tran ileak avg i(vmdrv) from=2.5u to=3u
 meas tran idr avg i(vfbr) from=2.5u to=3u
 let delay_hs_to_gp_ns = (t_gp50f - t_hs50)*1e9
@@ -63,8 +65,9 @@ let dead_time_fall_ns = (t_gn10r - t_gp90r)*1e9
 let dead_time_rise_ns = (t_gp90f2 - t_gn10f)*1e9
 let delay_ls_to_gn_ns = (t_gn50f - t_ls50f)*1e9
 let park_leak_ua = abs(ileak)*1e6
+let drv_energy_per_cycle_pj = abs(q_drv)*vddv/2*1e12
 let damper_ohm = 0.01/abs(idr)
 let coil_peak_ma = il_max*1e3
-print delay_hs_to_gp_ns gp_fall_ns gp_rise_ns dead_time_fall_ns dead_time_rise_ns delay_ls_to_gn_ns park_leak_ua damper_ohm coil_peak_ma
+print delay_hs_to_gp_ns gp_fall_ns gp_rise_ns dead_time_fall_ns dead_time_rise_ns delay_ls_to_gn_ns park_leak_ua damper_ohm coil_peak_ma drv_energy_per_cycle_pj
 .endc
 .end

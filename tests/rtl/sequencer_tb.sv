@@ -1,6 +1,7 @@
 // sequencer step test
 `timescale 1ns/1ps
 
+
 module sequencer_tb;
 
   localparam real PERIOD = 62.5;
@@ -14,6 +15,14 @@ module sequencer_tb;
   int   failed = 0;
 
   sequencer dut (.*);
+
+  // the gate netlist keeps the clock gate's output under its hierarchical name
+  logic gated_clock;
+`ifdef GATE_LEVEL
+  assign gated_clock = dut.\gate.gclk ;
+`else
+  assign gated_clock = dut.gated_clk;
+`endif
 
   always #(PERIOD / 2) clk = ~clk;
 
@@ -54,7 +63,7 @@ module sequencer_tb;
     cycles = 0;
     while (pick(which) !== level && cycles < limit) begin
       @(posedge clk);
-      #1 cycles++;
+      #5 cycles++;
     end
   endtask
 
@@ -87,6 +96,14 @@ module sequencer_tb;
     cycles_until(PGOOD, 1'b1, 200, cycles);
     expect_range("SOFT low to PGOOD", cycles, 62, 63);
 
+    // check that the gated clock stops while regulating
+    toggles = 0;
+    repeat (40) begin
+      @(posedge clk);
+      if (gated_clock) toggles++;
+    end
+    expect_range("gated clock edges while regulating", toggles, 0, 0);
+
     // park on EN low
     @(negedge clk) en = 1'b0;
     cycles_until(DRV_EN, 1'b0, 100, cycles);
@@ -101,7 +118,7 @@ module sequencer_tb;
     toggles = 0;
     repeat (40) begin
       @(posedge clk);
-      if (dut.gated_clk) toggles++;
+      if (gated_clock) toggles++;
     end
     expect_range("gated clock edges while parked", toggles, 0, 0);
 
