@@ -4,8 +4,8 @@
 * supply and board capacitor
 vsupply supply 0 {vdd}
 rsupply supply board 10m
-cboard board board_esr 10u
-rboard_esr board_esr 0 5m
+rboard_esr board board_esr 5m
+cboard board_esr 0 10u
 
 * bond wires
 lvin board vin_bond 0.5n
@@ -23,8 +23,8 @@ rsw sw_bond coil_in 25m
 lcoil coil_in coil_mid 2.2u
 rcoil coil_mid coil_out 0.1
 vil coil_out vout 0
-cout vout vout_esr 1u
-rout_esr vout_esr 0 20m
+rout_esr vout vout_esr 20m
+cout vout_esr 0 1u
 rfb vout fb 0.1
 
 * reference, clock, enable and reset through their source impedances

@@ -9,7 +9,7 @@
 * start just above regulation so that the window after PGOOD holds no pulse
 .ic v(vout)=1.22 v(vout_esr)=1.22 v(fb)=1.22
 
-.tran 1n 14u
+.tran 5n 14u 0 20n
 
 .control
 set num_threads=1

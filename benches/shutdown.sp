@@ -13,7 +13,7 @@ vdischarge discharge_gate 0 pwl(0 0 11u 0 11.1u 1)
 sdischarge vout 0 discharge_gate 0 discharge_switch
 .model discharge_switch sw vt=0.5 vh=0.1 ron=1 roff=1g
 
-.tran 1n 22u
+.tran 5n 22u 0 20n
 
 .control
 set num_threads=1

@@ -23,7 +23,7 @@ rload load_return 0 {1.2 / iload}
 * period count for the measurement, read back as a node
 vperiods period_count 0 {periods}
 
-.tran 1n {t_stop}
+.tran 5n {t_stop} 0 20n
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@
 
 rload vout 0 {1.2 / iload}
 
-.tran 1n {t_stop}
+.tran 5n {t_stop} 0 20n
 
 .control
 set num_threads=1

@@ -20,6 +20,14 @@ xhigh VIN SW GP power_pmos
 xlow PGND SW GN power_nmos
 xdamper AVDD AVSS SW FB IDLE damper
 
+* supply decoupling, damped so that the bond wires do not ring
+* 100 pF and 400 pF of MIM, each with a metal series resistor near the
+* characteristic impedance of its bond-wire loop (4.5 and 1.6 ohm)
+xdecouple_avdd avdd_decouple AVSS sky130_fd_pr__cap_mim_m3_1 w=100 l=100 mult=5 m=5
+rdamp_avdd AVDD avdd_decouple sky130_fd_pr__res_generic_m1 w=1 l=32
+xdecouple_vin vin_decouple PGND sky130_fd_pr__cap_mim_m3_1 w=100 l=100 mult=20 m=20
+rdamp_vin VIN vin_decouple sky130_fd_pr__res_generic_m1 w=4 l=48
+
 * wire-load estimates between blocks
 cwire_req REQ AVSS 20f
 cwire_hs HS AVSS 15f

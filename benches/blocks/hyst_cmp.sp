@@ -1,0 +1,79 @@
+* hyst_cmp: trip points, hysteresis, offset and delay behind the divider
+.param vdd=1.8
+
+vsup avdd 0 {vdd}
+
+* enable through 1 kohm with 10 ns edges, off from 240 us
+ven en_src 0 pwl(0 {vdd} 240u {vdd} 240.01u 0)
+ren en_src en 1k
+
+* 2 uA sink from a resistor-fed NMOS mirror
+vbsup bsup 0 {vdd}
+rbias bsup nb 560k
+xmb1 nb nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+xmb2 ibias nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+
+* output node: slow triangle for the trip points, then two fast steps for the delay
+* MID follows fast FB steps almost fully through Cr and Cc, then relaxes towards FB/2.
+vfb fb_src 0 pwl(0 1.16 10u 1.16 110u 1.24 210u 1.16 230u 1.16 230.001u 1.185 230.5u 1.185 230.501u 1.177)
+rfb fb_src fb 0.02
+vsw sw 0 1.2
+vref vref_src 0 0.6
+rref vref_src vref 10k
+xdiv fb sw vref ref mid 0 divider
+
+xdut avdd 0 mid ref en ibias req hyst_cmp
+creq req 0 5f
+
+.tran 1n 250u
+.control
+set num_threads=1
+save v(avdd) v(mid) v(ref) v(req) i(vsup)
+run
+meas tran vdd_v find v(avdd) at=1u
+let req_half = vdd_v / 2
+
+* trip points on the slow triangle
+meas tran t_trip_up when v(req)=req_half fall=1 from=10u to=110u
+meas tran t_trip_down when v(req)=req_half rise=1 from=110u to=210u
+meas tran mid_up find v(mid) at=t_trip_up
+meas tran mid_down find v(mid) at=t_trip_down
+meas tran ref_dc find v(ref) at=100u
+let hyst_mv = (mid_up - mid_down) * 1e3
+let offset_mv = ((mid_up + mid_down) / 2 - ref_dc) * 1e3
+echo "hyst_mv = $&hyst_mv"
+echo "offset_mv = $&offset_mv"
+
+* delay at about 5 mV overdrive, both edges
+meas tran t_cross_up when v(mid)=ref_dc rise=1 from=229.9u to=230.5u
+meas tran t_req_fall when v(req)=req_half fall=1 from=229.9u to=230.45u
+meas tran t_cross_down when v(mid)=ref_dc fall=1 from=230.45u to=231u
+meas tran t_req_rise when v(req)=req_half rise=1 from=230.45u to=231.4u
+meas tran mid_hi find v(mid) at=230.02u
+meas tran mid_lo find v(mid) at=230.52u
+let overdrive_up_mv = (mid_hi - ref_dc) * 1e3
+let overdrive_down_mv = (ref_dc - mid_lo) * 1e3
+echo "overdrive_up_mv = $&overdrive_up_mv"
+echo "overdrive_down_mv = $&overdrive_down_mv"
+let delay_fall_ns = (t_req_fall - t_cross_up) * 1e9
+let delay_rise_ns = (t_req_rise - t_cross_down) * 1e9
+let delay_ns = delay_fall_ns
+if delay_rise_ns > delay_ns
+  let delay_ns = delay_rise_ns
+end
+echo "delay_fall_ns = $&delay_fall_ns"
+echo "delay_rise_ns = $&delay_rise_ns"
+echo "delay_ns = $&delay_ns"
+
+* supply current enabled and disabled
+meas tran isup_on avg i(vsup) from=5u to=9u
+meas tran isup_off avg i(vsup) from=248u to=250u
+meas tran req_off find v(req) at=249u
+let iq_ua = -isup_on * 1e6
+let iq_off_na = -isup_off * 1e9
+let req_off_v = req_off
+echo "iq_ua = $&iq_ua"
+echo "iq_off_na = $&iq_off_na"
+echo "req_off_v = $&req_off_v"
+.endc
+.end

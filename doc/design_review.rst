@@ -1,0 +1,109 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had no part in it and who worked
+concrete cases through it at the worst corner. A second reading of the plan added case S1. Each
+finding below names the failing case, how much it matters, what the plan now does about it, and the
+run that shows the fix. No limit was eased for any of them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - tt, 10 mA, DCM. A series R and C from SW into the resistive midpoint gives a square step, not
+       a ramp. FB drops 20 to 60 mV during the low-side pulse, REQ returns after 30 ns and pulses run
+       back to back.
+     - blocks periodic switching, accuracy and ripple
+     - Integrating injection: Rr from SW to X, Cr from X to FB, Cc of at least 20 pF from X to the
+       midpoint. Nothing ties the midpoint to ground.
+     - ``steady`` period_var_pct at 10, 50 and 100 mA; ``divider`` ramp_mv and return_pct
+   * - R2
+     - ss_cold, 100 mA. The off-time is 43 to 57 ns, the FB-to-SW path 38 ns, and the ramp smaller
+       than the hysteresis, so REQ cannot fall between pulses and the coil ratchets.
+     - blocks periodic switching and loop stability at ss_cold
+     - Hysteresis 1 to 3 mV, comparator delay at most 10 ns at 5 mV overdrive, FB-to-SW at most
+       15 ns, REQ ignored during HS and blanking.
+     - ``steady`` at 100 mA, ss_cold; ``hyst_cmp`` delay_ns and hyst_mv
+   * - R3
+     - ff_hot, 50 mA, DCM. The comparator trips at the valley of the AC-coupled ramp, so Vout sits
+       about 0.76 times the ramp height above the threshold, on top of the DCM ripple centre.
+     - risks accuracy at every corner
+     - Ramp at most 30 mV at tt DCM; the divider ratio centres the spread on 1.2 V. A slow integrator
+       on the reference is the fallback after three attempts.
+     - ``steady`` vout_error_pct at 1, 10, 50 and 100 mA, with mismatch at 1, 50 and 100 mA
+   * - R4
+     - ss_cold, 1 mA. ZC at +5 mA less offset and 20 ns of delay at 0.545 A/us reaches -14 mA.
+     - risks negative current
+     - ZC trips at +15 to +25 mA; at most 20 ns from the SW crossing to GN off.
+     - ``steady`` il_neg_ma at 1 mA; ``zcd`` zc_trip_ma and zc_delay_ns
+   * - R5
+     - tt, 1 mA. SW rings with the coil at about 48 MHz and a Q near 4500 through the whole idle
+       time, costing simulation points and coupling into FB.
+     - costs CI time and margin on negative current
+     - A damper switch of about 700 ohm from SW to FB, on in IDLE.
+     - ``driver`` damper_ohm; CPU time of the ``steady`` runs
+   * - R6
+     - The 1 mA and 10 mA runs need tens of microseconds each under a 16 MHz clock, so the full set
+       of runs can exceed the CI time.
+     - risks the CI time
+     - Steady runs start at regulation, 1 mA runs measure two periods, the sequencer gates its
+       clock, the damper ends the ring, and the CPU time of one run is recorded.
+     - CPU time in the README; whole CI time
+   * - R7
+     - ff_hot, EN low. Nodes of zcd and the pulse generator that lose their bias leak to mid-rail,
+       and a minimum inverter there draws tens of microamperes.
+     - blocks shutdown current
+     - Every block clamps its biased logic nodes to a rail when disabled. The shutdown bench runs,
+       parks, discharges Vout and only then measures.
+     - ``shutdown`` iin_ua at ff_hot
+   * - R8
+     - ff_hot, EN low, clock running. Synchroniser, clock gate and buffer draw 1 to 2.4 uA from the
+       clock, and the parked-off driver devices leak up to 2.5 uA.
+     - blocks shutdown current
+     - One clock gate, enabled by EN or by any unfinished step, clocks every flip-flop. Parked-off
+       driver devices are high Vt.
+     - ``shutdown`` iin_ua; ``driver`` park_leak_ua at ff_hot
+   * - R9
+     - ff_hot, 10 mA wake-up. REQ falling does not end HS, so a trip early in a pulse adds 25 nC and
+       Vout reaches 1.25 V.
+     - risks wake-up overshoot
+     - While SOFT is high, REQ falling also ends HS.
+     - ``wake`` vout_peak_v at ff_hot
+   * - R10
+     - ss_cold, 10 mA wake-up with soft valley and Q_P at their floors. The first trip comes 2.3 us
+       before a 20 us time-out.
+     - costs margin on wake-up time
+     - Time-out at 512 cycles (32 us), soft valley 60 to 100 mA, comparator settling 4 cycles.
+     - ``wake`` wake_time_us at ss_cold
+   * - R11
+     - ss_cold and ff_hot. The kit's PMOS gives about 1 ohm for 3500 um at ss_cold and leaks 5 to
+       15 nA/um at L 0.15 um at ff_hot.
+     - blocks shutdown current or efficiency
+     - One unit measured at L 0.15 to 0.5 um first. PMOS L 0.35 um, 14 mm.
+     - ``unit_switch``; ``shutdown`` and ``steady`` efficiency_pct
+   * - R12
+     - ss_cold. The input pair puts 0.3 to 0.5 pF on the midpoint and kicks back 10 to 30 mV through
+       Cgd, more than the hysteresis.
+     - blocks periodic switching at 100 mA
+     - Cc of at least 20 pF holds the midpoint at high frequency, and VREF enters through an
+       on-chip RC.
+     - ``hyst_cmp`` with the divider as its source; ``steady`` at 100 mA
+   * - R13
+     - ss_cold, 100 mA. 30 ns of forced low-side time plus dead time cap the duty at 0.80 to 0.84,
+       where 0.79 to 0.82 is needed.
+     - risks accuracy, ripple and periodic switching at ss_cold
+     - LS may hand over to HS after the 10 ns blanking; Q_P never below 17 nC at 1.62 V.
+     - ``steady`` at 100 mA, ss_cold; ``pulse_gen`` qp_nc at ss_cold
+   * - S1
+     - No load, EN low for 2 us and high again. The output keeps its charge, so REQ is already low
+       at DRV_EN and never falls; only the divider discharges 1 uF, and PGOOD waits milliseconds.
+     - blocks PGOOD after a short sleep
+     - From 4 cycles after DRV_EN the sequencer takes synchronised REQ being low as the first trip,
+       for SOFT and PGOOD alike.
+     - ``make test`` (restart DRV_EN to PGOOD, 69 cycles, on the RTL and the gate netlist)
