@@ -4,8 +4,8 @@
 .param t_off = 1
 .param t_load = 3.5u
 .param periods = {iload < 5m ? 2 : 20}
-.param period_guess = {max(30n / iload, 250n)}
-.param t_stop = {t_load + 10u + (periods + 2) * period_guess}
+.param period_guess = {max(30n / iload, 330n)}
+.param t_stop = {t_load + 3u + (periods + 1) * period_guess}
 
 .include $ROOT/spice/ourpulsebuck.spice
 .include $ROOT/benches/board.spice

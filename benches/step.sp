@@ -3,7 +3,7 @@
 .param t_en = 100n
 .param t_off = 1
 .param t_load = 3.5u
-.param t_step = 16u
+.param t_step = 13u
 
 .include $ROOT/spice/ourpulsebuck.spice
 .include $ROOT/benches/board.spice
@@ -17,7 +17,7 @@ rload load_node 0 120
 istep vout 0 pwl(0 0 {t_step} 0 {t_step + 100n} 90m)
 vstep_mark step_mark 0 pwl(0 0 {t_step} 0 {t_step + 100n} 1)
 
-.tran 1n {t_step + 12u}
+.tran 5n {t_step + 8u} 0 20n
 
 .control
 set num_threads=1

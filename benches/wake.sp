@@ -3,7 +3,7 @@
 .param t_en = 100n
 .param t_off = 1
 .param period_guess = {max(30n / iload, 250n)}
-.param t_stop = {32u + 3 * period_guess}
+.param t_stop = {26u + 3 * period_guess}
 
 .include $ROOT/spice/ourpulsebuck.spice
 .include $ROOT/benches/board.spice

@@ -11,13 +11,10 @@ xnref nref nref 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
 xnpg ibpg nref 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 xnzc ibzc nref 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
-* power stage with a non-overlapping gate drive
+* power stage through the real driver
 xpp vin sw gp power_pmos
 xpn 0 sw gn power_nmos
-bgp gpc 0 v = {vdd} * (1 - u(v(hs) - {vdd/2}) * u({0.1*vdd} - v(gn)))
-rgp gpc gp 10
-bgn gnc 0 v = {vdd} * u(v(ls) - {vdd/2}) * u(v(gp) - {0.9*vdd})
-rgn gnc gn 10
+xdriver vin 0 hs ls drv_en gp gn driver
 
 * coil to a held output
 lcoil sw coil 2.2u
@@ -33,8 +30,6 @@ vsoft soft 0 0
 
 xdut avdd 0 vin sw gp req drv_en soft zc vl ibpg hs ls zen idle pulse_gen
 xzcd avdd 0 sw 0 zen soft ibzc zc vl zcd
-chs hs 0 20f
-cls ls 0 20f
 
 .tran 0.2n 1200n
 .control

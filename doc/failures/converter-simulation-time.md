@@ -1,0 +1,28 @@
+# Converter benches: simulation time
+
+## Symptom
+
+The first converter runs took about 50 s of CPU for each simulated microsecond at tt, so a 1 mA
+steady run (over 100 us) would have needed more than an hour. Before any switching, the record held
+about 2,000 time points per microsecond.
+
+## Causes
+
+- The bond wires (0.5 and 1 nH) rang against the chip's small supply capacitance at every clock
+  edge, and the step control followed the ring.
+- `.tran 1n` also set a 1 ns maximum step.
+- The sequencer's 1,300 kit transistors are evaluated at every point, and its clock ran in every
+  state.
+
+## Fixes
+
+- Damped on-chip decoupling at the top level: 100 pF on AVDD and 400 pF on VIN, each in series
+  with a metal resistor near the characteristic impedance of its bond loop. This halved the points.
+- Benches use `.tran 5n ... 0 20n`.
+- The sequencer gates its clock while regulating, not only while parked.
+- `abstol=1e-9 chgtol=1e-13` for every simulation, which cut the points of a clocked idle run by
+  about 2.5 times.
+
+Note that `bypass=1` together with those tolerances froze the sequencer: the latch of the clock
+gate never opened and BIAS_EN never rose. Each option alone was correct, so the configuration sets
+the tolerances and leaves bypass off.
