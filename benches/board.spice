@@ -1,5 +1,6 @@
 * ourpulsebuck board, package and sources
-* The deck sets t_en (EN rising) and t_off (EN falling) before this file.
+* The deck sets t_en (EN rising), t_off (EN falling) and clock_cycles (the
+* number of clock periods the source gives) before this file.
 
 * supply and board capacitor
 vsupply supply 0 {vdd}
@@ -30,7 +31,7 @@ rfb vout fb 0.1
 * reference, clock, enable and reset through their source impedances
 vreference vref_source 0 0.6
 rreference vref_source vref 10k
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n)
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n {clock_cycles})
 rclock clock_source clk 100
 venable enable_source 0 pwl(0 0 {t_en} 0 {t_en + 10n} {vdd} {t_off} {vdd} {t_off + 10n} 0)
 renable enable_source en 1k

@@ -1,6 +1,7 @@
 * ourpulsebuck wake-up from a discharged output
 
 .param t_en = 100n
+.param clock_cycles = 1e6
 .param t_off = 1
 .param period_guess = {max(30n / iload, 250n)}
 .param t_stop = {26u + 3 * period_guess}

@@ -94,7 +94,7 @@ module sequencer (
 
         BIAS: begin
           count <= count + 1'b1;
-          if (count == BIAS_CYCLES - 1) begin
+          if (count >= BIAS_CYCLES - 1) begin
             state  <= CMP;
             count  <= '0;
             cmp_en <= 1'b1;
@@ -103,7 +103,7 @@ module sequencer (
 
         CMP: begin
           count <= count + 1'b1;
-          if (count == CMP_CYCLES - 1) begin
+          if (count >= CMP_CYCLES - 1) begin
             state  <= RAMP;
             count  <= '0;
             drv_en <= 1'b1;
@@ -112,7 +112,7 @@ module sequencer (
         end
 
         RAMP: begin
-          if (count != TIMEOUT_CYCLES - 1)
+          if (count < TIMEOUT_CYCLES - 1)
             count <= count + 1'b1;
           else
             soft_start <= 1'b0;
@@ -124,9 +124,9 @@ module sequencer (
 
         SETTLE: begin
           count <= count + 1'b1;
-          if (count == SOFT_CYCLES - 1)
+          if (count >= SOFT_CYCLES - 1)
             soft_start <= 1'b0;
-          if (count == PGOOD_CYCLES - 1) begin
+          if (count >= PGOOD_CYCLES - 1) begin
             state <= RUN;
             pgood <= 1'b1;
           end
@@ -136,7 +136,7 @@ module sequencer (
 
         PARK: begin
           count <= count + 1'b1;
-          if (count == PARK_CYCLES - 1) begin
+          if (count >= PARK_CYCLES - 1) begin
             state   <= OFF;
             count   <= '0;
             cmp_en  <= 1'b0;
@@ -158,6 +158,15 @@ module clock_gate (
   output logic gclk
 );
 
+`ifdef SKY130_CLOCK_GATE
+  // The kit's gate drives every flip-flop with sharp edges. A synthesised
+  // latch and AND gate drove them with edges so slow that flip-flops raced.
+  sky130_fd_sc_hd__dlclkp_4 icg (
+    .CLK  (clk),
+    .GATE (enable),
+    .GCLK (gclk)
+  );
+`else
   logic enable_latched;
 
   always_latch begin
@@ -166,5 +175,6 @@ module clock_gate (
   end
 
   assign gclk = clk & enable_latched;
+`endif
 
 endmodule

@@ -5,7 +5,7 @@ set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_h
 set out $::env(SYNTH_OUT)
 
 read_liberty -lib $liberty
-read_slang rtl/sequencer.sv --top sequencer
+read_slang -D SKY130_CLOCK_GATE rtl/sequencer.sv --top sequencer
 hierarchy -check -top sequencer
 synth -top sequencer -flatten
 

@@ -31,20 +31,32 @@ if {![dict exists $design modules $top]} {
 }
 set module [dict get $design modules $top]
 
-# name every bit after its shortest net name
+# name every bit after its shortest net name, in characters that every SPICE
+# reader takes as one node (Yosys names hold ':', '.', '$' and brackets)
 set bit_name [dict create]
 dict for {name net} [dict get $module netnames] {
     set bits [dict get $net bits]
     set index 0
     foreach bit $bits {
-        set label [expr {[llength $bits] > 1 ? "${name}\[$index\]" : $name}]
-        set label [string map {\[ _ \] _ . _ $ _ \\ {}} $label]
+        set label [expr {[llength $bits] > 1 ? "${name}_$index" : $name}]
+        regsub -all {[^A-Za-z0-9_]} $label _ label
         if {![dict exists $bit_name $bit] || [string length $label] < [string length [dict get $bit_name $bit]]} {
             dict set bit_name $bit $label
         }
         incr index
     }
 }
+
+# keep node names unique after the character mapping
+set taken [dict create]
+dict for {bit label} $bit_name {
+    if {[dict exists $taken $label]} {
+        set label "${label}_$bit"
+        dict set bit_name $bit $label
+    }
+    dict set taken $label $bit
+}
+
 proc net_of {bit} {
     global bit_name
     if {$bit eq "0" || $bit eq "1" || $bit eq "x"} {

@@ -20,9 +20,9 @@ about 2,000 time points per microsecond.
   with a metal resistor near the characteristic impedance of its bond loop. This halved the points.
 - Benches use `.tran 5n ... 0 20n`.
 - The sequencer gates its clock while regulating, not only while parked.
-- `abstol=1e-9 chgtol=1e-13` for every simulation, which cut the points of a clocked idle run by
-  about 2.5 times.
+- `klu` for every simulation, which halves the factor time.
 
-Note that `bypass=1` together with those tolerances froze the sequencer: the latch of the clock
-gate never opened and BIAS_EN never rose. Each option alone was correct, so the configuration sets
-the tolerances and leaves bypass off.
+`abstol=1e-9 chgtol=1e-13` cut the points of a clocked idle run by about 2.5 times, but the kit
+flip-flops then missed captures (see the sequencer note), and `bypass=1` with those tolerances
+froze the clock gate. Neither is used. The benches run with `trtol=1`, which the flip-flops need,
+so a converter run stays long; the README gives its CPU time.
