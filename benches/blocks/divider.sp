@@ -5,9 +5,10 @@
 vfb fb_src 0 1.2
 rfb fb_src fb 0.02
 
-* tt DCM pulse on SW, idle at VOUT
-* The low-side interval is set so the coil volt-seconds balance (0.56 V x 380 ns = 1.25 V x 170 ns).
-vsw sw_src 0 pwl(0 1.2 5u 1.2 5.001u 1.76 5.381u 1.76 5.382u -0.05 5.552u -0.05 5.553u 1.2 30u 1.2)
+* DCM pulse on SW, 40 mV under the supply, idle at VOUT
+* The low-side interval balances the coil volt-seconds (380 ns at VIN - 1.24 V against 1.25 V).
+.param t_low = {380n * (vdd - 1.24) / 1.25}
+vsw sw_src 0 pwl(0 1.2 5u 1.2 5.001u {vdd - 0.04} 5.381u {vdd - 0.04} 5.382u -0.05 {5.382u + t_low} -0.05 {5.383u + t_low} 1.2 30u 1.2)
 rsw sw_src sw 1
 
 * reference from the chip through 10 kohm, stepped to read the filter

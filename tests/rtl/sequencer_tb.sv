@@ -67,6 +67,15 @@ module sequencer_tb;
     end
   endtask
 
+  // count the edges of the gated clock over a number of clock cycles
+  task automatic count_gated_edges(input int window, output int edges);
+    edges = 0;
+    repeat (window) begin
+      @(posedge clk);
+      if (gated_clock) edges++;
+    end
+  endtask
+
   int cycles;
   int toggles;
 
@@ -97,11 +106,7 @@ module sequencer_tb;
     expect_range("SOFT low to PGOOD", cycles, 62, 63);
 
     // check that the gated clock stops while regulating
-    toggles = 0;
-    repeat (40) begin
-      @(posedge clk);
-      if (gated_clock) toggles++;
-    end
+    count_gated_edges(40, toggles);
     expect_range("gated clock edges while regulating", toggles, 0, 0);
 
     // park on EN low
@@ -115,11 +120,7 @@ module sequencer_tb;
     expect_true("CMP_EN low with BIAS_EN", !cmp_en);
 
     // check that the gated clock stops while parked
-    toggles = 0;
-    repeat (40) begin
-      @(posedge clk);
-      if (gated_clock) toggles++;
-    end
+    count_gated_edges(40, toggles);
     expect_range("gated clock edges while parked", toggles, 0, 0);
 
     // restart after a short sleep with the output still charged, so REQ stays low

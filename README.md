@@ -21,7 +21,34 @@ synthesised sequencer brings the blocks up in order from a 16 MHz clock and repo
  CLK, EN, RST_N ─►│ sequencer │─BIAS_EN, CMP_EN, DRV_EN, SOFT, PGOOD      bias ─► every block
 ```
 
+## Results
+
 RESULTS_TABLE
+
+## What the waveforms show
+
+The converter regulates as transistors at the typical corner. At 10 mA each request (REQ high
+for about 40 ns) starts one 390 ns high-side pulse with a 100 mA coil peak, and the low-side
+pulse ends on ZC near 12 mA, so the converter runs in DCM at about 400 kHz. In the 70 us
+`steady` record at tt, 26 of 27 requests gave exactly one pulse. Once, at 49.4 us, REQ was still
+high when the blanking ended and a second, 220 ns pulse followed from 89 mA, which lifted Vout by
+18 mV. The spacing of single pulses also spreads by about 16% (2.4 to 2.8 us). At 100 mA each
+request starts one 210 ns pulse from a 75 to 80 mA valley, and the low side hands over to the
+next pulse after the blanking, so the converter runs in CCM at about 3.4 MHz with the coil
+between 72 and 130 mA. Near the DCM boundary (50 mA) the second pulse after the blanking is
+frequent. The comparator lags the injected ramp by about 14 mV, so REQ can fall only after the
+charge-bound pulse has ended. This is the open item on periodic switching. The waveforms (SW,
+coil current, Vout, REQ, HS, LS, GP and GN) were read from `steady` runs at tt on the schematic.
+
+## Simulation time
+
+A converter run is long because the sequencer's 1,300 kit transistors are evaluated at every time
+point and each edge of the 16 MHz clock costs about 40 points. With KLU and default tolerances a
+`steady` run at tt costs about 40 to 50 CPU seconds for each simulated microsecond while the
+clock runs, so the 50 mA record (19 us) takes about 15 CPU minutes, well over the 3 minutes that
+were planned. The `steady` and `step` benches therefore stop the bench clock 2 us after PGOOD,
+once the sequencer has gated it internally. The `wake`, `noload` and `shutdown` benches keep the
+clock running, because its edges are part of what they measure. CI_TIME
 
 ## Pinout
 
