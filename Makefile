@@ -11,7 +11,7 @@ CONFIG    := signoff/ourpulsebuck.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists synth test test-rtl test-gates test-measure typical signoff clean
+.PHONY: all netlists synth test test-rtl test-gates test-measure typical signoff plots clean
 
 all: netlists synth
 
@@ -62,6 +62,12 @@ typical: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# datasheet plots from the steady records of the last signoff run
+RUN ?= $(BUILD)/signoff/ourpulsebuck/spec/steady
+plots:
+	python3 doc/plots/steady_waveforms.py $(RUN)/tt_iload_10m/steady.dat doc/steady_10ma_tt.png "steady, 10 mA, tt, schematic: last 4 us"
+	python3 doc/plots/steady_waveforms.py $(RUN)/tt_iload_50m/steady.dat doc/steady_50ma_tt.png "steady, 50 mA, tt, schematic: last 4 us"
 
 clean:
 	rm -rf $(BUILD)
