@@ -34,10 +34,10 @@ runs had not finished when this page was written.
 |---|---|---|---|---|
 | function_typical | steady.vout_error_pct, 10 and 50 mA, tt | 3 % | 1.73 % (10 mA) | met |
 | function_corners | steady.vout_error_pct, 10 and 50 mA | 3 % | 2.45 % (ff_hot, 50 mA) | met |
-| vout_accuracy | steady.vout_error_pct, 1, 50, 100 mA, 3 mismatch samples | 3 % | 2.18 % (ss_cold, 1 mA, sample 1) | open |
+| vout_accuracy | steady.vout_error_pct, 1, 50, 100 mA, 3 mismatch samples | 3 % | 16.5 % (ff_hot, 100 mA, sample 2) | open |
 | ripple_100ma | steady.ripple_mv, 100 mA | 15 mVpp | 6.4 mV (tt, mismatch sample) | not read |
 | periodic_switching | steady.period_var_pct, 10, 50, 100 mA | 10 % | 171 % (tt, 10 mA) | open |
-| negative_current | steady.il_neg_ma, 1 mA | 10 mA | 8.7 mA (ss_cold, mismatch sample) | open |
+| negative_current | steady.il_neg_ma, 1 mA | 10 mA | 2.36 mA (ss_cold); samples up to 8.7 mA | met at ss_cold, tt and ff_hot not read |
 | efficiency_50ma | steady.efficiency_pct, 50 mA | at least 80 % | 88.8 % (tt) | met at tt, ss_cold, ff_hot |
 | efficiency_50ma_stretch | steady.efficiency_pct, 50 mA, tt | 90 % (stretch) | 88.8 % | printed |
 | wake_peak_current | wake.il_peak_ma, 10 and 100 mA | 400 mA | | not read |

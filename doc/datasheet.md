@@ -38,8 +38,9 @@ of the block benches); nothing is drawn or extracted yet, and the model is not b
 
 Pulses are not yet single and periodic at every load: near 50 mA a second pulse often follows
 the first after the 10 ns blanking, and at 10 mA it happened once in 27 periods at tt. The
-zero-cross comparator trips at 8 to 11 mA on the DCM slope instead of 15 to 25 mA. Both are listed
-in `signoff/pending`.
+zero-cross comparator trips at 8 to 11 mA on the DCM slope instead of 15 to 25 mA. At ff_hot two
+mismatch samples lose regulation at 50 and 100 mA (see `doc/failures/ff_hot-mismatch-regulation.md`).
+All three are listed in `signoff/pending`.
 
 ![steady state at 10 mA, tt](steady_10ma_tt.png)
 
