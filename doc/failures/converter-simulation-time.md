@@ -24,5 +24,5 @@ about 2,000 time points per microsecond.
 
 `abstol=1e-9 chgtol=1e-13` cut the points of a clocked idle run by about 2.5 times, but the kit
 flip-flops then missed captures (see the sequencer note), and `bypass=1` with those tolerances
-froze the clock gate. Neither is used. The benches run with `trtol=1`, which the flip-flops need,
-so a converter run stays long; the README gives its CPU time.
+froze the clock gate. Neither is used. `trtol=1`, which the flip-flops need, costs about five
+times the CPU and is not set either, so a converter run stays long; the README gives its CPU time.

@@ -19,7 +19,10 @@ CMP_EN in 27 to 29 clock cycles instead of 32, and its counter went from 5 to 7 
 
 - The RTL instantiates the kit's clock gate (sky130_fd_sc_hd__dlclkp_4) for synthesis, and keeps
   the latch model for RTL simulation.
-- Every simulation runs with `trtol=1` and default abstol and chgtol. The count is then exact
-  (0, 1, 2 ... 15 at every gated clock edge), at about 1.5 times the CPU time of the default.
+- The step compares use `>=`, so a skipped count can no longer stall a step.
+- With `trtol=1` the count is exact (0, 1, 2 ... 15 at every gated clock edge), but at about five
+  times the CPU time, which CI cannot afford. The benches therefore run at the default trtol, and
+  the sequencer's step lengths in the converter benches can be off by a few cycles. The exact step
+  timing is held by the RTL and gate-netlist tests of `make test`. This stays open.
 - `synth/write_spice.tcl` now writes node names in letters, digits and underscores only, since
   Yosys names hold ':' and '.'.
