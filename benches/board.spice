@@ -1,6 +1,8 @@
 * ourpulsebuck board, package and sources
-* The deck sets t_en (EN rising), t_off (EN falling) and clock_cycles (the
-* number of clock periods the source gives) before this file.
+* The deck sets t_en (EN rising), t_off (EN falling) and clock_stops before
+* this file. With clock_stops = 1 the bench clock stops about 1.6 us after
+* PGOOD rises, once the sequencer has gated its own clock, which saves the
+* time points of every later edge; with 0 it runs to the end.
 
 * supply and board capacitor
 vsupply supply 0 {vdd}
@@ -31,8 +33,16 @@ rfb vout fb 0.1
 * reference, clock, enable and reset through their source impedances
 vreference vref_source 0 0.6
 rreference vref_source vref 10k
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n 30.25n 62.5n {clock_cycles})
-rclock clock_source clk 100
+* 16 MHz with 0.2 ns edges: with 1 ns edges at the default tolerances ngspice
+* let the kit flip-flops race through (doc/failures/sequencer-transistor-miscount.md)
+vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
+eclock_stop clock_stop_drive 0 pgood 0 {clock_stops}
+rclock_stop clock_stop_drive clock_stop 2k
+cclock_stop clock_stop 0 1n
+sclock clock_source clock_gated 0 clock_stop clock_switch
+.model clock_switch sw vt={-0.5 * vdd} vh={0.05 * vdd} ron=1 roff=1e9
+rclock clock_gated clk 100
+rclock_hold clk 0 1meg
 venable enable_source 0 pwl(0 0 {t_en} 0 {t_en + 10n} {vdd} {t_off} {vdd} {t_off + 10n} 0)
 renable enable_source en 1k
 vreset reset_source 0 pwl(0 0 50n 0 60n {vdd})

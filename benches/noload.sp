@@ -1,7 +1,7 @@
 * ourpulsebuck input current at no load
 
 .param t_en = 100n
-.param clock_cycles = 1e6
+.param clock_stops = 0
 .param t_off = 1
 
 .include $ROOT/spice/ourpulsebuck.spice

@@ -1,7 +1,7 @@
 * ourpulsebuck input current with EN low
 
 .param t_en = 100n
-.param clock_cycles = 1e6
+.param clock_stops = 0
 .param t_off = 8u
 
 .include $ROOT/spice/ourpulsebuck.spice

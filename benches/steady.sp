@@ -3,10 +3,10 @@
 .param t_en = 100n
 .param t_off = 1
 
-* Stop the clock 2 us after PGOOD (about 7 us), once the sequencer has gated
-* it. Each clock edge costs about 40 points, which would multiply the time of
-* the long 1 and 10 mA records by four.
-.param clock_cycles = 144
+* The bench clock stops about 1.6 us after PGOOD (about 7 us), once the
+* sequencer has gated it. Each clock edge costs about 40 points, which would
+* multiply the time of the long 1 and 10 mA records by four.
+.param clock_stops = 1
 .param t_load = 3.5u
 * Mismatch samples only judge the mean, so they measure four periods.
 .param periods = {iload < 5m ? 2 : (MC_MM_SWITCH > 0 ? 4 : 20)}

@@ -1,10 +1,13 @@
 * ourpulsebuck wake-up from a discharged output
 
 .param t_en = 100n
-.param clock_cycles = 1e6
+.param clock_stops = 1
 .param t_off = 1
 .param period_guess = {max(30n / iload, 250n)}
-.param t_stop = {26u + 3 * period_guess}
+* At 10 mA the record ends 1 us after the 25 us limit plus three periods. At
+* 100 mA the soft valley current barely outruns the load, so the first trip
+* comes later and the record runs to 40 us to reach regulation.
+.param t_stop = {iload > 20m ? 40u : 26u + 3 * period_guess}
 
 .include $ROOT/spice/ourpulsebuck.spice
 .include $ROOT/benches/board.spice

@@ -34,29 +34,13 @@ C {devices/lab_pin.sym} 1200 30 0 0 {name=l13 lab=TOP5}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l14 lab=AVSS}
 C {sky130_fd_pr/res_high_po.sym} 1500 0 0 0 {name=RT5 W=0.69 L=53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1500 -30 0 0 {name=l15 lab=TOP5}
-C {devices/lab_pin.sym} 1500 30 0 0 {name=l16 lab=TOP6}
+C {devices/lab_pin.sym} 1500 30 0 0 {name=l16 lab=MID}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l17 lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 1800 0 0 0 {name=RT6 W=0.69 L=53 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1800 -30 0 0 {name=l18 lab=TOP6}
-C {devices/lab_pin.sym} 1800 30 0 0 {name=l19 lab=TOP7}
-C {devices/lab_pin.sym} 1780 0 0 0 {name=l20 lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 2100 0 0 0 {name=RT7 W=0.69 L=53 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 2100 -30 0 0 {name=l21 lab=TOP7}
-C {devices/lab_pin.sym} 2100 30 0 0 {name=l22 lab=TOP8}
-C {devices/lab_pin.sym} 2080 0 0 0 {name=l23 lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 0 220 0 0 {name=RT8 W=0.69 L=53 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 190 0 0 {name=l24 lab=TOP8}
-C {devices/lab_pin.sym} 0 250 0 0 {name=l25 lab=TOP9}
-C {devices/lab_pin.sym} -20 220 0 0 {name=l26 lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 300 220 0 0 {name=RT9 W=0.69 L=53 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 190 0 0 {name=l27 lab=TOP9}
-C {devices/lab_pin.sym} 300 250 0 0 {name=l28 lab=MID}
-C {devices/lab_pin.sym} 280 220 0 0 {name=l29 lab=AVSS}
 C {sky130_fd_pr/res_high_po.sym} 600 220 0 0 {name=RB0 W=0.69 L=53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 600 190 0 0 {name=l30 lab=MID}
 C {devices/lab_pin.sym} 600 250 0 0 {name=l31 lab=BOT1}
 C {devices/lab_pin.sym} 580 220 0 0 {name=l32 lab=AVSS}
-T {unit 25k, 250k string} 640 260 0 0 0.2 0.2 {}
+T {unit 25k, 150k string: Thevenin 75k, Rth Cc 2 us} 640 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 900 220 0 0 {name=RB1 W=0.69 L=53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 900 190 0 0 {name=l33 lab=BOT1}
 C {devices/lab_pin.sym} 900 250 0 0 {name=l34 lab=BOT2}
@@ -75,24 +59,8 @@ C {devices/lab_pin.sym} 1800 250 0 0 {name=l43 lab=BOT5}
 C {devices/lab_pin.sym} 1780 220 0 0 {name=l44 lab=AVSS}
 C {sky130_fd_pr/res_high_po.sym} 2100 220 0 0 {name=RB5 W=0.69 L=53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 190 0 0 {name=l45 lab=BOT5}
-C {devices/lab_pin.sym} 2100 250 0 0 {name=l46 lab=BOT6}
+C {devices/lab_pin.sym} 2100 250 0 0 {name=l46 lab=AVSS}
 C {devices/lab_pin.sym} 2080 220 0 0 {name=l47 lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 0 440 0 0 {name=RB6 W=0.69 L=53 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 410 0 0 {name=l48 lab=BOT6}
-C {devices/lab_pin.sym} 0 470 0 0 {name=l49 lab=BOT7}
-C {devices/lab_pin.sym} -20 440 0 0 {name=l50 lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 300 440 0 0 {name=RB7 W=0.69 L=53 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 300 410 0 0 {name=l51 lab=BOT7}
-C {devices/lab_pin.sym} 300 470 0 0 {name=l52 lab=BOT8}
-C {devices/lab_pin.sym} 280 440 0 0 {name=l53 lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 600 440 0 0 {name=RB8 W=0.69 L=53 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 600 410 0 0 {name=l54 lab=BOT8}
-C {devices/lab_pin.sym} 600 470 0 0 {name=l55 lab=BOT9}
-C {devices/lab_pin.sym} 580 440 0 0 {name=l56 lab=AVSS}
-C {sky130_fd_pr/res_high_po.sym} 900 440 0 0 {name=RB9 W=0.69 L=53 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 900 410 0 0 {name=l57 lab=BOT9}
-C {devices/lab_pin.sym} 900 470 0 0 {name=l58 lab=AVSS}
-C {devices/lab_pin.sym} 880 440 0 0 {name=l59 lab=AVSS}
 C {sky130_fd_pr/res_high_po.sym} 1200 440 0 0 {name=RR0 W=0.69 L=53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 410 0 0 {name=l60 lab=SW}
 C {devices/lab_pin.sym} 1200 470 0 0 {name=l61 lab=INJ1}
@@ -125,7 +93,7 @@ T {Cr 55 pF, ramp 25 mV} 640 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 660 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=15 spiceprefix=X}
 C {devices/lab_pin.sym} 900 630 0 0 {name=l80 lab=MID}
 C {devices/lab_pin.sym} 900 690 0 0 {name=l81 lab=X}
-T {Cc 28 pF, bottom plate on X} 940 700 0 0 0.2 0.2 {}
+T {Cc 27 pF, bottom plate on X: wake-up settles with Rth Cc / 0.5, about 3 us} 940 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 660 0 0 {name=RF0 W=0.69 L=53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 630 0 0 {name=l82 lab=VREF}
 C {devices/lab_pin.sym} 1200 690 0 0 {name=l83 lab=RF1}

@@ -55,7 +55,7 @@ C {devices/lab_pin.sym} 1120 30 0 0 {name=l16 sel=true lab=VG}
 C {devices/lab_pin.sym} 1080 0 0 0 {name=l17 sel=true lab=PB}
 C {devices/lab_pin.sym} 1120 0 0 0 {name=l18 sel=true lab=AVDD}
 T {MD load, 4 uA} 1150 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP1 W=1 L=4 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1400 0 0 0 {name=MP1 W=1 L=4 nf=1 mult=6 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -63,7 +63,7 @@ C {devices/lab_pin.sym} 1420 -30 0 0 {name=l19 sel=true lab=AVDD}
 C {devices/lab_pin.sym} 1420 30 0 0 {name=l20 sel=true lab=O1Z}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l21 sel=true lab=PB}
 C {devices/lab_pin.sym} 1420 0 0 0 {name=l22 sel=true lab=AVDD}
-T {ZC branch, 8 uA} 1450 -10 0 0 0.2 0.2 {}
+T {ZC branch, 12 uA: sets the trip and the first-stage slew} 1450 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1700 0 0 0 {name=MP2 W=1 L=4 nf=1 mult=6 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -101,7 +101,7 @@ C {devices/lab_pin.sym} 20 330 0 0 {name=l36 sel=true lab=PGND}
 C {devices/lab_pin.sym} -20 300 0 0 {name=l37 sel=true lab=VG}
 C {devices/lab_pin.sym} 20 300 0 0 {name=l38 sel=true lab=AVSS}
 T {W4 L1: 3 mV sigma offset, 35 fF gate} 50 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MZ W=4 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 300 0 0 {name=MZ W=4 L=1 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -109,7 +109,7 @@ C {devices/lab_pin.sym} 320 270 0 0 {name=l39 sel=true lab=O1Z}
 C {devices/lab_pin.sym} 320 330 0 0 {name=l40 sel=true lab=SZ}
 C {devices/lab_pin.sym} 280 300 0 0 {name=l41 sel=true lab=VG}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l42 sel=true lab=AVSS}
-T {2 x MD at 2 x current} 350 290 0 0 0.2 0.2 {}
+T {3 x MD at 3 x current} 350 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 300 0 0 {name=MV W=4 L=1 nf=1 mult=3 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -119,7 +119,7 @@ C {devices/lab_pin.sym} 620 330 0 0 {name=l44 sel=true lab=SV}
 C {devices/lab_pin.sym} 580 300 0 0 {name=l45 sel=true lab=VG}
 C {devices/lab_pin.sym} 620 300 0 0 {name=l46 sel=true lab=AVSS}
 T {3 x MD at 3 x current} 650 290 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 300 0 0 {name=M2Z W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 300 0 0 {name=M2Z W=1 L=1 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -127,7 +127,7 @@ C {devices/lab_pin.sym} 920 270 0 0 {name=l47 sel=true lab=O2Z}
 C {devices/lab_pin.sym} 920 330 0 0 {name=l48 sel=true lab=PGND}
 C {devices/lab_pin.sym} 880 300 0 0 {name=l49 sel=true lab=O1Z}
 C {devices/lab_pin.sym} 920 300 0 0 {name=l50 sel=true lab=AVSS}
-T {MD density at 1 uA: centred at O1Z = VG} 950 290 0 0 0.2 0.2 {}
+T {low Vt: trips 0.3 V lower on O1Z, 1 ns less ZC delay} 950 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M2V W=1 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 1220 520 0 0 {name=l81 sel=true lab=O2V}
 C {devices/lab_pin.sym} 1220 580 0 0 {name=l82 sel=true lab=AVSS}
 C {devices/lab_pin.sym} 1180 550 0 0 {name=l83 sel=true lab=EN_B}
 C {devices/lab_pin.sym} 1220 550 0 0 {name=l84 sel=true lab=AVSS}
-T {ZC replica: 7 units in series, trips at 7 units x 8 uA x 400} 0 760 0 0 0.3 0.3 {}
+T {ZC replica: 7 units x 12 uA x 400 = 34 mA static, 15 to 25 mA on the DCM slope after the delay} 0 760 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=MRZ0 W=7 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 1340 820 0 0 {name=l109 sel=true lab=Z6}
 C {devices/lab_pin.sym} 1340 880 0 0 {name=l110 sel=true lab=SW}
 C {devices/lab_pin.sym} 1300 850 0 0 {name=l111 sel=true lab=AVDD}
 C {devices/lab_pin.sym} 1340 850 0 0 {name=l112 sel=true lab=AVSS}
-T {VL replica: 17 units with SOFT, 42 units without} 0 1060 0 0 0.3 0.3 {}
+T {VL replica: 20 units with SOFT (60 to 100 mA), 42 units without (150 to 250 mA)} 0 1060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1150 0 0 {name=MRV0 W=7 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -387,9 +387,33 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 680 1270 0 0 {name=l173 sel=true lab=V15}
-C {devices/lab_pin.sym} 680 1330 0 0 {name=l174 sel=true lab=VT}
+C {devices/lab_pin.sym} 680 1330 0 0 {name=l174 sel=true lab=V16}
 C {devices/lab_pin.sym} 640 1300 0 0 {name=l175 sel=true lab=AVDD}
 C {devices/lab_pin.sym} 680 1300 0 0 {name=l176 sel=true lab=AVSS}
+C {sky130_fd_pr/nfet_01v8.sym} 880 1300 0 0 {name=MRV16 W=7 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 900 1270 0 0 {name=l901 sel=true lab=V16}
+C {devices/lab_pin.sym} 900 1330 0 0 {name=l902 sel=true lab=V17}
+C {devices/lab_pin.sym} 860 1300 0 0 {name=l903 sel=true lab=AVDD}
+C {devices/lab_pin.sym} 900 1300 0 0 {name=l904 sel=true lab=AVSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1100 1300 0 0 {name=MRV17 W=7 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1120 1270 0 0 {name=l905 sel=true lab=V17}
+C {devices/lab_pin.sym} 1120 1330 0 0 {name=l906 sel=true lab=V18}
+C {devices/lab_pin.sym} 1080 1300 0 0 {name=l907 sel=true lab=AVDD}
+C {devices/lab_pin.sym} 1120 1300 0 0 {name=l908 sel=true lab=AVSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1320 1300 0 0 {name=MRV18 W=7 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {devices/lab_pin.sym} 1340 1270 0 0 {name=l909 sel=true lab=V18}
+C {devices/lab_pin.sym} 1340 1330 0 0 {name=l910 sel=true lab=VT}
+C {devices/lab_pin.sym} 1300 1300 0 0 {name=l911 sel=true lab=AVDD}
+C {devices/lab_pin.sym} 1340 1300 0 0 {name=l912 sel=true lab=AVSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MSS W=7 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -573,33 +597,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 2000 1820 0 0 {name=l265 sel=true lab=W21}
-C {devices/lab_pin.sym} 2000 1880 0 0 {name=l266 sel=true lab=W22}
+C {devices/lab_pin.sym} 2000 1880 0 0 {name=l266 sel=true lab=VR}
 C {devices/lab_pin.sym} 1960 1850 0 0 {name=l267 sel=true lab=AVDD}
 C {devices/lab_pin.sym} 2000 1850 0 0 {name=l268 sel=true lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2200 1850 0 0 {name=MRW22 W=7 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2220 1820 0 0 {name=l269 sel=true lab=W22}
-C {devices/lab_pin.sym} 2220 1880 0 0 {name=l270 sel=true lab=W23}
-C {devices/lab_pin.sym} 2180 1850 0 0 {name=l271 sel=true lab=AVDD}
-C {devices/lab_pin.sym} 2220 1850 0 0 {name=l272 sel=true lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2420 1850 0 0 {name=MRW23 W=7 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 2440 1820 0 0 {name=l273 sel=true lab=W23}
-C {devices/lab_pin.sym} 2440 1880 0 0 {name=l274 sel=true lab=W24}
-C {devices/lab_pin.sym} 2400 1850 0 0 {name=l275 sel=true lab=AVDD}
-C {devices/lab_pin.sym} 2440 1850 0 0 {name=l276 sel=true lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 2000 0 0 {name=MRW24 W=7 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1970 0 0 {name=l277 sel=true lab=W24}
-C {devices/lab_pin.sym} 20 2030 0 0 {name=l278 sel=true lab=VR}
-C {devices/lab_pin.sym} -20 2000 0 0 {name=l279 sel=true lab=AVDD}
-C {devices/lab_pin.sym} 20 2000 0 0 {name=l280 sel=true lab=AVSS}
 C {sky130_fd_pr/nfet_01v8.sym} 0 2200 0 0 {name=MSR W=7 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

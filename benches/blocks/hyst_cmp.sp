@@ -14,8 +14,10 @@ xmb1 nb nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4
 xmb2 ibias nb 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * output node: slow triangle for the trip points, then two fast steps for the delay
-* MID follows fast FB steps almost fully through Cr and Cc, then relaxes towards FB/2.
-vfb fb_src 0 pwl(0 1.16 10u 1.16 110u 1.24 210u 1.16 230u 1.16 230.001u 1.185 230.5u 1.185 230.501u 1.177)
+* MID follows a fast FB step in part through Cr and Cc, then relaxes towards FB/2
+* with the midpoint time constant (1.1 to 1.8 us), so the second step comes
+* 0.2 us after the first, before MID has relaxed by more than a few mV.
+vfb fb_src 0 pwl(0 1.16 10u 1.16 110u 1.24 210u 1.16 230u 1.16 230.001u 1.186 230.2u 1.186 230.201u 1.177)
 rfb fb_src fb 0.02
 vsw sw 0 1.2
 vref vref_src 0 0.6
@@ -45,12 +47,12 @@ echo "hyst_mv = $&hyst_mv"
 echo "offset_mv = $&offset_mv"
 
 * delay at about 5 mV overdrive, both edges
-meas tran t_cross_up when v(mid)=ref_dc rise=1 from=229.9u to=230.5u
-meas tran t_req_fall when v(req)=req_half fall=1 from=229.9u to=230.45u
-meas tran t_cross_down when v(mid)=ref_dc fall=1 from=230.45u to=231u
-meas tran t_req_rise when v(req)=req_half rise=1 from=230.45u to=231.4u
+meas tran t_cross_up when v(mid)=ref_dc rise=1 from=229.9u to=230.2u
+meas tran t_req_fall when v(req)=req_half fall=1 from=229.9u to=230.15u
+meas tran t_cross_down when v(mid)=ref_dc fall=1 from=230.15u to=230.7u
+meas tran t_req_rise when v(req)=req_half rise=1 from=230.15u to=231u
 meas tran mid_hi find v(mid) at=230.02u
-meas tran mid_lo find v(mid) at=230.52u
+meas tran mid_lo find v(mid) at=230.22u
 let overdrive_up_mv = (mid_hi - ref_dc) * 1e3
 let overdrive_down_mv = (ref_dc - mid_lo) * 1e3
 echo "overdrive_up_mv = $&overdrive_up_mv"
