@@ -1,8 +1,10 @@
 * ourpulsebuck board, package and sources
-* The deck sets t_en (EN rising), t_off (EN falling) and clock_stops before
-* this file. With clock_stops = 1 the bench clock stops about 1.6 us after
-* PGOOD rises, once the sequencer has gated its own clock, which saves the
-* time points of every later edge; with 0 it runs to the end.
+* The deck sets t_en (EN rising), t_off (EN falling), clock_stops and
+* clock_cycles before this file. With clock_stops = 1 the bench clock is cut
+* off about 1.6 us after PGOOD rises, once the sequencer has gated its own
+* clock; with 0 it runs on. The source itself gives clock_cycles periods,
+* since every edge of a running source is a time-step breakpoint even while
+* the switch is open (about 450 time points a microsecond).
 
 * supply and board capacitor
 vsupply supply 0 {vdd}
@@ -35,7 +37,7 @@ vreference vref_source 0 0.6
 rreference vref_source vref 10k
 * 16 MHz with 0.2 ns edges: with 1 ns edges at the default tolerances ngspice
 * let the kit flip-flops race through (doc/failures/sequencer-transistor-miscount.md)
-vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
+vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n {clock_cycles})
 eclock_stop clock_stop_drive 0 pgood 0 {clock_stops}
 rclock_stop clock_stop_drive clock_stop 2k
 cclock_stop clock_stop 0 1n

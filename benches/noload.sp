@@ -2,6 +2,7 @@
 
 .param t_en = 100n
 .param clock_stops = 0
+.param clock_cycles = 1e6
 .param t_off = 1
 
 .include $ROOT/spice/ourpulsebuck.spice

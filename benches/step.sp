@@ -7,6 +7,8 @@
 * sequencer has gated it. Each clock edge costs about 40 points, which would
 * multiply the time of the long 1 and 10 mA records by four.
 .param clock_stops = 1
+* The source gives 160 periods (10 us), 3.2 us after PGOOD rises.
+.param clock_cycles = 160
 .param t_load = 3.5u
 .param t_step = 13u
 

@@ -2,6 +2,9 @@
 
 .param t_en = 100n
 .param clock_stops = 1
+* The source gives 25 us of clock at 10 mA and 40 us at 100 mA, which covers
+* the first trip and SOFT going low in each record.
+.param clock_cycles = {iload > 20m ? 640 : 400}
 .param t_off = 1
 .param period_guess = {max(30n / iload, 250n)}
 * At 10 mA the record ends 1 us after the 25 us limit plus three periods. At

@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reviewers who had no part in it and who worked
-concrete cases through it at the worst corner. A second reading of the plan added case S1. Each
+concrete cases through it at the worst corner. A second reading of the plan added case S1, and the converter runs added S2 and S3. Each
 finding below names the failing case, how much it matters, what the plan now does about it, and the
 run that shows the fix. No limit was eased for any of them.
 
@@ -107,3 +107,20 @@ run that shows the fix. No limit was eased for any of them.
      - From 4 cycles after DRV_EN the sequencer takes synchronised REQ being low as the first trip,
        for SOFT and PGOOD alike.
      - ``make test`` (restart DRV_EN to PGOOD, 69 cycles, on the RTL and the gate netlist)
+   * - S2
+     - ss_cold, 10 mA wake-up. After the first trip the loop holds the midpoint at REF, so Vout
+       settles with Rth * Cc divided by the divider ratio (0.5), twice the midpoint time constant.
+       With 125 kohm and 27 pF that is about 6 us, and Vout reached 2% of final at 25.8 us.
+     - blocks wake_time at ss_cold
+     - Divider strings of 150 kohm (Thevenin 75 kohm) with Cc 27 pF: midpoint constant 1.1 to
+       1.8 us, settling constant about 3 us.
+     - ``wake`` wake_time_us at 10 mA; ``divider`` mid_tau_us
+   * - S3
+     - Every converter bench. With 1 ns clock edges and ngspice's default tolerances the kit
+       flip-flops raced through: BIAS_EN came a cycle early, CMP_EN after 12 cycles instead of 32,
+       and a converter once parked by itself 2 us after PGOOD.
+     - made every converter figure unreliable
+     - Bench clock with 0.2 ns edges, stopped 1.6 us after PGOOD rather than after a fixed count.
+       The tolerance study is in the failure note on sequencer miscounts.
+     - a diagnostic ``steady`` run at tt, 10 mA, that also saved the sequencer outputs (not part of
+       CI): BIAS_EN 0.2505 us, CMP_EN 2.2505 us, DRV_EN 2.5006 us, PGOOD 6.820 us

@@ -9,11 +9,17 @@ and ss_cold stays within 2.2 %.
 
 ## Cause
 
-Not found yet. The efficiency collapse points to current that bypasses the load, such as
-cross-conduction in the power stage or a ratchet of the coil current, rather than to a shifted
-threshold. The waveforms of these samples have not been read yet.
+Reading the records of those runs (signoff run of commit 7994b8c) showed that the pulses stopped
+altogether: in sample 1 at 50 mA none came from 3.6 to 8.0 us, while Vout fell from 1.20 to
+1.01 V at the rate the load sets. The figures were then taken over the recovery that followed,
+with the coil at up to 194 mA, which is where the error and the efficiency came from. A gap of
+that length matches the sequencer parking the converter and starting it again from OFF, and such
+a park was seen directly in a wake run at tt into 100 mA (DRV_EN and PGOOD fell 2 us after PGOOD
+had risen). Its cause was numerical: the kit flip-flops raced through at 1 ns clock edges and
+default tolerances (sequencer-transistor-miscount.md). The short four-period records of the
+mismatch samples fell inside the gap and its recovery.
 
-## Status
+## Fix
 
-Open, and listed under vout_accuracy in `signoff/pending`. The next step is to read SW, GP, GN,
-REQ and the coil current of ff_hot sample 1 at 50 mA.
+The bench clock now has 0.2 ns edges and runs until 1.6 us after PGOOD. Whether this clears the
+two samples is shown by the next full signoff run, whose figures are in the README.
