@@ -23,37 +23,47 @@ synthesised sequencer brings the blocks up in order from a 16 MHz clock and repo
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45 by
-`signoff run` on commit 7994b8c, except the block rows, which come from `signoff sim` of each
-block bench at tt, ss_cold and ff_hot on the same schematics. "Worst" is the worst value over the
-runs that had finished when this page was written. A row marked "open" is listed in
-`signoff/pending` with its reason. Rows marked "not read" have a bench that CI runs, but their
-runs had not finished when this page was written.
+Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45. No
+full `signoff run` has finished on the present circuits: the run of commit e499441 was stopped
+after 7 of its converter runs, when three of them had lost the charge bound (below). The columns
+name the run behind each figure:
 
-| Row | Figure | Limit | Worst so far | Status |
-|---|---|---|---|---|
-| function_typical | steady.vout_error_pct, 10 and 50 mA, tt | 3 % | 1.73 % (10 mA) | met |
-| function_corners | steady.vout_error_pct, 10 and 50 mA | 3 % | 2.45 % (ff_hot, 50 mA) | met |
-| vout_accuracy | steady.vout_error_pct, 1, 50, 100 mA, 3 mismatch samples | 3 % | 16.5 % (ff_hot, 100 mA, sample 2) | open |
-| ripple_100ma | steady.ripple_mv, 100 mA | 15 mVpp | 14.5 mV (ff_hot) | met |
-| periodic_switching | steady.period_var_pct, 10, 50, 100 mA | 10 % | 171 % (tt, 10 mA) | open |
-| negative_current | steady.il_neg_ma, 1 mA | 10 mA | 2.36 mA (ss_cold) | met |
-| efficiency_50ma | steady.efficiency_pct, 50 mA | at least 80 % | 88.8 % (tt) | met at tt, ss_cold, ff_hot |
-| efficiency_50ma_stretch | steady.efficiency_pct, 50 mA, tt | 90 % (stretch) | 88.8 % | printed |
-| wake_peak_current | wake.il_peak_ma, 10 and 100 mA | 400 mA | | not read |
-| wake_time | wake.wake_time_us, 10 mA | 25 us | | not read |
-| wake_overshoot | wake.vout_peak_v, 10 mA | 1.26 V | | not read |
-| shutdown_current | shutdown.iin_ua, ff_hot | 5 uA | | not read |
-| noload_current | noload.iin_ua, tt | 150 uA | | not read |
-| loop_stability | step.recovery_us | 10 us | | not read |
-| load_step_undershoot | step.undershoot_mv | 40 mV (stretch) | | not read |
-| bias_startup | bias.start_us | 2 us | 0.070 us (ss_cold) | met |
-| model_agreement | model.fsw_error_pct | 15 % | | open, no model yet |
-| logic_reset | logic.unknown_outputs | 0 | 0 | met |
-| logic_bench | logic.failures | 0 | | open, no model bench yet |
-| flow_slack_slow, flow_slack_fast, flow_violations | flow | 0 ns, 0 | | open, no flow script yet |
+- **e499441**: `signoff run` of commit e499441 in a clean clone, the 7 `steady` runs that
+  finished (tt at 1, 10 and 50 mA; ss_cold at 10 and 50 mA; ff_hot at 50 mA).
+- **af27230**: `signoff run` of commit af27230 (same circuits, bench clock without a cycle
+  count), the 13 `steady` runs that finished before it was stopped.
+- **block**: `signoff sim` of each block bench at tt, ss_cold and ff_hot on the present
+  schematics.
+- **sim**: `signoff sim` of one converter bench at one corner on the present schematics.
 
-Block budgets of the plan, from the block benches:
+A row marked "open" is listed in `signoff/pending` with its reason; "not run" means that its
+bench exists and CI runs it, but no run of the present circuits has finished.
+
+| Row | Figure | Limit | Worst seen | Run | Status |
+|---|---|---|---|---|---|
+| function_typical | steady.vout_error_pct, 10 and 50 mA, tt | 3 % | no value at 10 mA (pulses stopped); 1.41 % at 50 mA | e499441 | open |
+| function_typical | | | 1.51 % (10 mA), 1.54 % (50 mA) | af27230 | met in that run |
+| function_corners | steady.vout_error_pct, 10 and 50 mA | 3 % | no value at ss_cold 10 mA (pulses stopped); 2.68 % (ff_hot, 50 mA) | e499441 | open |
+| vout_accuracy | steady.vout_error_pct, 1, 50, 100 mA, 3 mismatch samples | 3 % | no value at tt 50 mA sample 1 (pulses stopped) | af27230 | open |
+| ripple_100ma | steady.ripple_mv, 100 mA | 15 mVpp | | | not run |
+| periodic_switching | steady.period_var_pct, 10, 50, 100 mA | 10 % | 172 % (tt, 50 mA, lost charge bound); 22.8 % (ss_cold, 50 mA) | e499441 | open |
+| negative_current | steady.il_neg_ma, 1 mA | 10 mA | 4.71 mA (tt, sample 1) | e499441 | met at tt; ss_cold and ff_hot not run |
+| efficiency_50ma | steady.efficiency_pct, 50 mA | at least 80 % | 88.4 % (ss_cold) | e499441 | met where run |
+| efficiency_50ma_stretch | steady.efficiency_pct, 50 mA, tt | 90 % (stretch) | 90.8 % | e499441 | printed |
+| wake_peak_current | wake.il_peak_ma, 10 and 100 mA | 400 mA | no value at ss_cold 10 mA (pulses stopped at 30 us) | sim | open |
+| wake_time | wake.wake_time_us, 10 mA | 25 us | no value at ss_cold 10 mA; Vout within 2 % near 20 us before the pulses stopped | sim | open |
+| wake_overshoot | wake.vout_peak_v, 10 mA | 1.26 V | no value at ss_cold 10 mA (pulses stopped at 30 us) | sim | open |
+| shutdown_current | shutdown.iin_ua, ff_hot | 5 uA | 0.41 uA | sim | met |
+| noload_current | noload.iin_ua, tt | 150 uA | 48.7 uA | sim | met |
+| loop_stability | step.recovery_us | 10 us | 1.41 us (tt) | sim | met at tt; ss_cold and ff_hot not run |
+| load_step_undershoot | step.undershoot_mv | 40 mV (stretch) | 30.8 mV (tt) | sim | printed |
+| bias_startup | bias.start_us | 2 us | 0.070 us (ss_cold) | block | met |
+| model_agreement | model.fsw_error_pct | 15 % | | | open, no model yet |
+| logic_reset | logic.unknown_outputs | 0 | 0 | `make test` | met |
+| logic_bench | logic.failures | 0 | | | open, no model bench yet |
+| flow_slack_slow, flow_slack_fast, flow_violations | flow | 0 ns, 0 | | | open, no flow script yet |
+
+Block budgets of the plan, from the block benches on the present schematics (run "block"):
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
@@ -62,51 +72,53 @@ Block budgets of the plan, from the block benches:
 | nmos_resistance | 0.4 ohm | 0.364 ohm (ss_cold) | met |
 | dead_time_rise, dead_time_fall | 1 to 5 ns | 1.49 to 3.62 ns | met |
 | driver_parked_leakage | 0.5 uA | 0.0048 uA (ff_hot) | met |
-| injection_ramp | 30 mV at tt | 26.5 mV | met |
-| injection_return | 20 % | 13.1 % (tt) | met |
-| midpoint_time_constant | 1 to 3 us | 1.93 to 2.96 us | met |
+| injection_ramp | 30 mV at tt | 26.8 mV | met |
+| injection_return | 20 % | 18.5 % (tt) | met |
+| midpoint_time_constant | 1 to 3 us | 1.14 to 1.76 us | met |
 | comparator_hysteresis | 1 to 3 mV | 2.00 to 2.48 mV | met |
 | comparator_delay | 10 ns | 9.9 ns (ss_cold) | met |
 | comparator_current | 60 uA | 57.1 uA (ff_hot) | met |
-| zero_cross_trip | 15 to 25 mA | 7.6 mA (ss_cold) | open |
-| zero_cross_delay | 20 ns | 19.1 ns (ss_cold) | met |
-| valley_run | 150 to 250 mA | 161 to 181 mA | met |
-| valley_soft | 60 to 100 mA | 59.2 mA (ss_cold) | open |
+| zero_cross_trip | 15 to 25 mA | 19.5 to 24.2 mA | met |
+| zero_cross_delay | 20 ns | 19.0 ns (ss_cold) | met |
+| valley_run | 150 to 250 mA | 161 to 180 mA | met |
+| valley_soft | 60 to 100 mA | 71.4 to 81.5 mA | met |
 | pulse_charge | 17 to 23 nC | 18.6 to 21.4 nC | met |
 
-The steady-state waveforms at tt are in `doc/steady_10ma_tt.png` and `doc/steady_50ma_tt.png`
-(made by `doc/plots/steady_waveforms.py` from the `steady` records of that run).
+The power switch, dead time, bias and pulse charge rows come from block runs of commit 7994b8c;
+those blocks have not changed since.
 
 ## What the waveforms show
 
-The converter regulates as transistors at the typical corner. At 10 mA each request (REQ high
-for about 40 ns) starts one 390 ns high-side pulse with a 100 mA coil peak, and the low-side
-pulse ends on ZC near 12 mA, so the converter runs in DCM at about 400 kHz. In the 70 us
-`steady` record at tt, 26 of 27 requests gave exactly one pulse. Once, at 49.4 us, REQ was still
-high when the blanking ended and a second, 220 ns pulse followed from 89 mA, which lifted Vout by
-18 mV. The spacing of single pulses also spreads by about 16% (2.4 to 2.8 us). At 100 mA the
-requests start 200 ns pulses from a 66 mA valley about every 280 ns, so the converter runs in CCM
-near 3.5 MHz with the coil between 66 and 136 mA. In the last 6 us at tt, 22 of 23 pulses were
-single, and one extra 17 ns pulse followed 34 ns after its predecessor. Near the DCM boundary (50 mA) the second pulse after the blanking is
-frequent. The comparator lags the injected ramp by about 14 mV, so REQ can fall only after the
-charge-bound pulse has ended. This is the open item on periodic switching. The waveforms (SW,
-coil current, Vout, REQ, HS, LS, GP and GN) were read from `steady` runs at tt on the schematic.
+Two diagnostic `steady` runs of the present circuits at tt, outside signoff and with the
+sequencer, REQ, HS, LS, IDLE, GN, ZC, VL, SW and the coil current saved, were read once. At
+10 mA every one of 18 requests started exactly one high-side pulse of 386 to 405 ns with a coil
+peak near 100 mA, and the low side ended on ZC, so the converter ran in DCM with periods of 2.31
+to 2.70 us and Vout at 1.219 V over the last 3 us. At 100 mA all 21 requests gave single
+pulses of 193 to 213 ns in CCM, about every 290 ns, with Vout at 1.200 V. In both runs the
+sequencer gave BIAS_EN at 0.2505 us, CMP_EN 32 cycles later, DRV_EN 4 cycles after that, SOFT
+low at 2.938 us and PGOOD at 6.820 us.
+
+These records (45.5 us and 10.8 us) did not show the failure that three of seven signoff runs
+of the present circuits did: the charge bound was lost, so pulses either grew to 1.5 us with the
+coil at 290 mA and Vout at 1.41 V (tt, 50 mA), or stopped altogether (tt and ss_cold, 10 mA). A
+rerun of the signoff deck at tt and 10 mA to its full 69.5 us met it at 50 us: one 870 ns pulse,
+no pulse for 12 us, then one of 4.37 us that took Vout to 2.0 V. That failure is the main
+open item (doc/failures/pulse_gen-charge-bound-lost.md).
+
+The last 4 us of the af27230 records at tt, 10 and 50 mA, where both regulated, are plotted in
+`doc/steady_10ma_tt.png` and `doc/steady_50ma_tt.png` (`make plots`).
 
 ## Simulation time
 
 A converter run is long because the sequencer's 1,300 kit transistors are evaluated at every time
-point and each edge of the 16 MHz clock costs about 40 points. With KLU and default tolerances a
-`steady` run at tt costs about 40 to 50 CPU seconds for each simulated microsecond while the
-clock runs, so the 50 mA record (19 us) takes about 15 CPU minutes, well over the 3 minutes that
-were planned. The `steady` and `step` benches therefore stop the bench clock 2 us after PGOOD,
-once the sequencer has gated it internally. The `wake`, `noload` and `shutdown` benches keep the
-clock running, because its edges are part of what they measure.
-
-With the bench clock stopped after PGOOD, a `steady` run at tt took about 10 minutes for 50 mA
-(19 us) and about 11 minutes for 1 mA (97 us) on one core each, eight at a time. The full
-`signoff run` has about 55 converter runs and is expected to take between 80 and 110 minutes
-on eight cores, well over the 30 minutes aimed at. Most of that is the 16 MHz clock edges while
-the sequencer counts, and the 20-period records at 10 mA.
+point and each edge of the 16 MHz clock costs about 40 points. The bench clock has 0.2 ns edges,
+is cut off 1.6 us after PGOOD, and its source gives a set number of periods (10 us in `steady`
+and `step`), because the edges of a running source stay time-step breakpoints even behind an open
+switch: without the count, the idle stretches of a 1 mA record took about 480 time points a
+microsecond and a run 23 minutes. A diagnostic `steady` run at tt, 10 mA, of 45.5 us
+took 738 s of analysis on one core (with an intermediate divider). The full `signoff run` has
+about 55 converter runs. The CI run of commit 68446c5 took 73 minutes on eight cores, 40 of them
+in one run that timed out, and no full run of the present circuits has finished.
 
 ## Pinout
 

@@ -21,5 +21,8 @@ mismatch samples fell inside the gap and its recovery.
 
 ## Fix
 
-The bench clock now has 0.2 ns edges and runs until 1.6 us after PGOOD. Whether this clears the
-two samples is shown by the next full signoff run, whose figures are in the README.
+The bench clock now has 0.2 ns edges and runs until 1.6 us after PGOOD, and reruns show an exact
+sequence. The stops did not go away with it: in the signoff run of commit af27230 a tt mismatch
+sample at 50 mA stopped pulsing at 4.7 us, and in the run of commit e499441 two nominal 10 mA
+runs stopped, while reruns of the same decks showed a correct sequencer. The park may have been
+one cause among others; the one left open is in pulse_gen-charge-bound-lost.md.

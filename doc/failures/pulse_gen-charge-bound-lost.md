@@ -1,0 +1,53 @@
+# pulse_gen: the charge bound is lost now and then
+
+## Symptom
+
+In the signoff run of commit e499441 (clean clone, stopped after 7 of the converter runs), three
+of seven `steady` runs went wrong after several microseconds of normal regulation:
+
+- tt, 50 mA: the high-side pulses grew from about 500 ns to 612 ns and then to 1.52 us. The coil
+  reached 290 mA and Vout 1.406 V, and the record ended at 1.347 V. The charge bound did not end
+  the pulse.
+- tt, 10 mA: after a normal pulse at 8.36 us no pulse came again, and Vout fell to 0.74 V by the
+  end of the 69.5 us record.
+- ss_cold, 10 mA: the same, after a normal pulse at 20.8 us.
+
+In the run of commit af27230, whose circuits are the same, one mismatch sample at tt and 50 mA
+stopped pulsing at 4.7 us in the same way. Earlier, in the runs of commit 7994b8c, two ff_hot
+mismatch samples stopped for 4.5 us (ff_hot-mismatch-regulation.md).
+
+## What is known
+
+- The same decks run again outside signoff do not follow the signoff runs: their pulses differ
+  by 18 to 180 ns within the first 9 us, also with signoff's own command line and an empty HOME.
+  Reruns among themselves are identical, whatever nodes they save. Why a run under signoff
+  differs is not known yet.
+- The rerun of the tt, 10 mA deck of commit e499441 fails too, only later: 18 pulses of 386 to
+  414 ns, then one of 870 ns at 50.0 us, no pulse for 12 us, and at 63.2 us one of 4.37 us that
+  took Vout to 2.0 V. So the failure is in the circuit as simulated, not in one run.
+- The sequencer was exact in every rerun (BIAS_EN 0.2505 us, CMP_EN 2.2505 us, DRV_EN 2.5006 us,
+  SOFT low 2.938 us, PGOOD 6.820 us, state RUN), so a park is not the cause in those.
+- A rerun of that deck to 52 us with the pulse generator's nodes saved shows the 870 ns pulse
+  at 50.0 us. At the start of sensing in a normal pulse (46.78 us) the sense loop settles within
+  8 ns: VC 0.72 V, NA 0.71 V, NBB 0.93 V, PK 0.91 V, and C_T charges from the start. In the
+  long pulse NA and NBB jump to 1.5 V and PK falls to 0.2 V: the 4 uA sinks and the PK source
+  carry almost nothing, so VC stays at 1.63 V, the sense-FET drain sits at VIN and C_T charges
+  only after about 100 ns and slowly. All three mirrors hang off the pulse generator's IBIAS
+  input, so its bias current was missing when the pulse began.
+- Likely cause, not yet shown by a saved waveform of the bias block: the bias block's outputs
+  to the comparator, the zero-cross comparator and the pulse generator share one NMOS mirror
+  gate, NG, which is also a node of the self-biased core. The zero-cross comparator takes its
+  bias through a switch that is open in IDLE and closes when HS starts, so the IB_ZCD output
+  swings from near ground to about 1 V at the very start of each pulse and kicks NG through
+  its gate-drain capacitance. A kick large and long enough starves IB_PG, and a
+  pulse that starts without it loses its charge bound (long pulse); how the stopped converter follows
+  from it is not known yet.
+
+## Status
+
+Open. function_typical, function_corners, periodic_switching, vout_accuracy and the three wake
+rows are in `signoff/pending` with this as their reason; the wake run at ss_cold and 10 mA
+(`signoff sim`) settled within 2 % near 20 us and then stopped pulsing at 30 us. The next steps are a failing run with NG, IB_ZCD
+and IB_PG saved to confirm the cause, then a zero-cross bias that is steered into a dummy load
+instead of being switched off, a separate output mirror for the pulse generator, and a hold
+capacitor on its IBIAS node.
