@@ -29,7 +29,8 @@ after 7 of its converter runs, when three of them had lost the charge bound (bel
 name the run behind each figure:
 
 - **e499441**: `signoff run` of commit e499441 in a clean clone, the 7 `steady` runs that
-  finished (tt at 1, 10 and 50 mA; ss_cold at 10 and 50 mA; ff_hot at 50 mA).
+  finished (tt at 1 mA in two mismatch samples, 10 and 50 mA; ss_cold at 10 and 50 mA; ff_hot
+  at 50 mA).
 - **af27230**: `signoff run` of commit af27230 (same circuits, bench clock without a cycle
   count), the 13 `steady` runs that finished before it was stopped.
 - **block**: `signoff sim` of each block bench at tt, ss_cold and ff_hot on the present
@@ -59,7 +60,7 @@ bench exists and CI runs it, but no run of the present circuits has finished.
 | load_step_undershoot | step.undershoot_mv | 40 mV (stretch) | 30.8 mV (tt) | sim | printed |
 | bias_startup | bias.start_us | 2 us | 0.070 us (ss_cold) | block | met |
 | model_agreement | model.fsw_error_pct | 15 % | | | open, no model yet |
-| logic_reset | logic.unknown_outputs | 0 | 0 | `make test` | met |
+| logic_reset | logic.unknown_outputs | 0 | 0 | CI of commit 68446c5 | met |
 | logic_bench | logic.failures | 0 | | | open, no model bench yet |
 | flow_slack_slow, flow_slack_fast, flow_violations | flow | 0 ns, 0 | | | open, no flow script yet |
 
@@ -103,7 +104,10 @@ of the present circuits did: the charge bound was lost, so pulses either grew to
 coil at 290 mA and Vout at 1.41 V (tt, 50 mA), or stopped altogether (tt and ss_cold, 10 mA). A
 rerun of the signoff deck at tt and 10 mA to its full 69.5 us met it at 50 us: one 870 ns pulse,
 no pulse for 12 us, then one of 4.37 us that took Vout to 2.0 V. That failure is the main
-open item (doc/failures/pulse_gen-charge-bound-lost.md).
+open item (doc/failures/pulse_gen-charge-bound-lost.md). Reruns with the bias nodes saved traced
+it to a false ZC right after the blanking, which ends the low side with about 90 mA in the coil;
+the body diode then pulls SW to -0.67 V, the disabled zero-cross comparator drags its bias
+output below ground, and the self-biased bias core drops to zero current and stays there.
 
 The last 4 us of the af27230 records at tt, 10 and 50 mA, where both regulated, are plotted in
 `doc/steady_10ma_tt.png` and `doc/steady_50ma_tt.png` (`make plots`).

@@ -1,4 +1,4 @@
-# pulse_gen: the charge bound is lost now and then
+# pulse_gen: the charge bound is lost now and then (bias core switched off after a false ZC)
 
 ## Symptom
 
@@ -34,20 +34,29 @@ mismatch samples stopped for 4.5 us (ff_hot-mismatch-regulation.md).
   carry almost nothing, so VC stays at 1.63 V, the sense-FET drain sits at VIN and C_T charges
   only after about 100 ns and slowly. All three mirrors hang off the pulse generator's IBIAS
   input, so its bias current was missing when the pulse began.
-- Likely cause, not yet shown by a saved waveform of the bias block: the bias block's outputs
-  to the comparator, the zero-cross comparator and the pulse generator share one NMOS mirror
-  gate, NG, which is also a node of the self-biased core. The zero-cross comparator takes its
-  bias through a switch that is open in IDLE and closes when HS starts, so the IB_ZCD output
-  swings from near ground to about 1 V at the very start of each pulse and kicks NG through
-  its gate-drain capacitance. A kick large and long enough starves IB_PG, and a
-  pulse that starts without it loses its charge bound (long pulse); how the stopped converter follows
-  from it is not known yet.
+- A second rerun to 50.3 us with the bias nodes saved shows the chain. The pulse that starts
+  at 46.78 us is normal until HS ends at 47.21 us with 95 mA in the coil. The low side then
+  lasts only about 25 ns: ZC is high when the 10 ns blanking ends, so the state goes to IDLE
+  with 87 mA still flowing, and the coil current runs on through the NMOS body diode with SW at
+  -0.67 V. With the zero-cross comparator disabled in IDLE, its bias input IB_ZCD follows SW
+  down to -0.30 V through the comparator's common-gate path. The bias block's output devices
+  share one gate, NG, with its self-biased core, and within 10 ns NG falls from 0.64 V to 0 V:
+  the core has dropped into its zero-current state, and the start-up device does not bring it
+  back. From then on the comparator, the zero-cross comparator and the pulse generator run
+  without bias (IB_PG at 1.1 V instead of 0.49 V, NA at 1.5 V at the next pulse), which is why
+  the next pulse runs 870 ns and the converter later stops.
+- So there are two faults: ZC is still high at the end of the blanking after a high-side pulse
+  (the recovery of the zero-cross first stage is slower since its branch current and device
+  count went up, see zcd-trip-on-dcm-slope.md), and the bias core can be switched off by a
+  negative swing on one of its outputs.
 
 ## Status
 
 Open. function_typical, function_corners, periodic_switching, vout_accuracy and the three wake
 rows are in `signoff/pending` with this as their reason; the wake run at ss_cold and 10 mA
-(`signoff sim`) settled within 2 % near 20 us and then stopped pulsing at 30 us. The next steps are a failing run with NG, IB_ZCD
-and IB_PG saved to confirm the cause, then a zero-cross bias that is steered into a dummy load
-instead of being switched off, a separate output mirror for the pulse generator, and a hold
-capacitor on its IBIAS node.
+(`signoff sim`) settled within 2 % near 20 us and then stopped pulsing at 30 us. The next steps are: a zcd bench case that ends a
+high-side pulse with 100 mA in the coil and checks that ZC is low when the blanking ends; a
+first-stage reset at the end of HS or a longer blanking; output devices of the bias block that
+cannot pull NG when their drain goes below ground (a cascode or a clamp to AVSS, and a
+zero-cross bias that is steered into a dummy load instead of switched off); and a start-up
+device that also acts while BIAS_EN stays high.

@@ -28,3 +28,8 @@ The delay still sits close to its 20 ns limit at ss_cold and ZC close to
 0.7 V with a current that grows only with the SW ramp. A preamplifier ahead
 of the high-impedance node is the next step if mismatch or layout moves
 either figure.
+
+Found later in a converter run (tt, 10 mA, see pulse_gen-charge-bound-lost.md): after a
+high-side pulse ZC can still be high when the 10 ns blanking ends, so the low side ends at once
+with about 90 mA in the coil. The zcd bench does not test this case yet (its `zc_glitch_v`
+window is printed, not judged), so the rows above do not show it.
