@@ -25,8 +25,9 @@ synthesised sequencer brings the blocks up in order from a 16 MHz clock and repo
 
 Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45. No
 full `signoff run` has finished on the present circuits: the run of commit e499441 was stopped
-after 7 of its converter runs, when three of them had lost the charge bound (below). The columns
-name the run behind each figure:
+after 7 of its converter runs, when three of them had lost the charge bound (below). The commits since
+e499441 change only documents, plots and `signoff/pending`. The columns name the run behind
+each figure:
 
 - **e499441**: `signoff run` of commit e499441 in a clean clone, the 7 `steady` runs that
   finished (tt at 1 mA in two mismatch samples, 10 and 50 mA; ss_cold at 10 and 50 mA; ff_hot
