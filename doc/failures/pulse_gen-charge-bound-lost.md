@@ -20,8 +20,10 @@ mismatch samples stopped for 4.5 us (ff_hot-mismatch-regulation.md).
 
 - The same decks run again outside signoff do not follow the signoff runs: their pulses differ
   by 18 to 180 ns within the first 9 us, also with signoff's own command line and an empty HOME.
-  Reruns among themselves are identical, whatever nodes they save. Why a run under signoff
-  differs is not known yet.
+  Reruns among themselves are identical, whatever nodes they save, and a second `signoff run`
+  in another clean clone (commit 0aca044, same circuits and benches) repeated the first seven
+  `steady` figures of e499441 to the last digit. So each way of running is repeatable; why a
+  run under signoff differs from a rerun of its own deck is not known yet.
 - The rerun of the tt, 10 mA deck of commit e499441 fails too, only later: 18 pulses of 386 to
   414 ns, then one of 870 ns at 50.0 us, no pulse for 12 us, and at 63.2 us one of 4.37 us that
   took Vout to 2.0 V. So the failure is in the circuit as simulated, not in one run.
