@@ -120,7 +120,8 @@ run that shows the fix. No limit was eased for any of them.
        flip-flops raced through: BIAS_EN came a cycle early, CMP_EN after 12 cycles instead of 32,
        and a converter once parked by itself 2 us after PGOOD.
      - made every converter figure unreliable
-     - Bench clock with 0.2 ns edges, stopped 1.6 us after PGOOD rather than after a fixed count.
-       The tolerance study is in the failure note on sequencer miscounts.
+     - Bench clock with 0.2 ns edges, cut off 1.6 us after PGOOD, from a source that ends after a
+       set count. The tolerance study is in the failure note on sequencer miscounts; flip-flops
+       that changed state without a clock are in the note on latch state flips.
      - a diagnostic ``steady`` run at tt, 10 mA, that also saved the sequencer outputs (not part of
        CI): BIAS_EN 0.2505 us, CMP_EN 2.2505 us, DRV_EN 2.5006 us, PGOOD 6.820 us

@@ -23,11 +23,13 @@ synthesised sequencer brings the blocks up in order from a 16 MHz clock and repo
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45. No
-full `signoff run` has finished on the present circuits: the run of commit e499441 was stopped
-after 7 of its converter runs, when three of them had lost the charge bound (below). The commits since
-e499441 change only documents, plots and `signoff/pending`. The columns name the run behind
-each figure:
+Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45. The
+CI run of commit 93afd9a (the present circuits and benches) finished with SIGNOFF FAIL: 23 of 37
+spec items passed; negative_current read 10.05 mA at ss_cold and 1 mA, loop_stability gave no
+value at ss_cold (Vout not back within 1 % before the end of the record), and the runs that lost
+the charge bound gave no value. Those losses are a simulator effect that is not removed yet (see
+"What the waveforms show").
+The columns name the run behind each figure:
 
 - **e499441**: `signoff run` of commit e499441 in a clean clone, the 7 `steady` runs that
   finished (tt at 1 mA in two mismatch samples, 10 and 50 mA; ss_cold at 10 and 50 mA; ff_hot
@@ -43,21 +45,23 @@ bench exists and CI runs it, but no run of the present circuits has finished.
 
 | Row | Figure | Limit | Worst seen | Run | Status |
 |---|---|---|---|---|---|
-| function_typical | steady.vout_error_pct, 10 and 50 mA, tt | 3 % | no value at 10 mA (pulses stopped); 1.41 % at 50 mA | e499441 | open |
+| function_typical | steady.vout_error_pct, 10 and 50 mA, tt | 3 % | no value at 10 mA (pulses stopped after a latch changed state without a clock); 1.41 % at 50 mA | e499441 | not pending: run without KLU in CI |
 | function_typical | | | 1.51 % (10 mA), 1.54 % (50 mA) | af27230 | met in that run |
 | function_corners | steady.vout_error_pct, 10 and 50 mA | 3 % | no value at ss_cold 10 mA (pulses stopped); 2.68 % (ff_hot, 50 mA) | e499441 | open |
 | vout_accuracy | steady.vout_error_pct, 1, 50, 100 mA, 3 mismatch samples | 3 % | no value at tt 50 mA sample 1 (pulses stopped) | af27230 | open |
 | ripple_100ma | steady.ripple_mv, 100 mA | 15 mVpp | | | not run |
 | periodic_switching | steady.period_var_pct, 10, 50, 100 mA | 10 % | 172 % (tt, 50 mA, lost charge bound); 22.8 % (ss_cold, 50 mA) | e499441 | open |
-| negative_current | steady.il_neg_ma, 1 mA | 10 mA | 4.71 mA (tt, sample 1) | e499441 | met at tt; ss_cold and ff_hot not run |
+| negative_current | steady.il_neg_ma, 1 mA | 10 mA | 4.71 mA (tt, sample 1) | e499441 | met at tt |
+| negative_current | | | 10.05 mA (ss_cold; in a rerun of that deck a pulse began with the low side while REQ was low) | CI of 93afd9a | open |
 | efficiency_50ma | steady.efficiency_pct, 50 mA | at least 80 % | 88.4 % (ss_cold) | e499441 | met where run |
-| efficiency_50ma_stretch | steady.efficiency_pct, 50 mA, tt | 90 % (stretch) | 90.8 % | e499441 | printed |
+| efficiency_50ma_stretch | steady.efficiency_pct, 50 mA, tt | 90 % (stretch) | 90.8 % | e499441, CI of 93afd9a | printed |
 | wake_peak_current | wake.il_peak_ma, 10 and 100 mA | 400 mA | no value at ss_cold 10 mA (pulses stopped at 30 us) | sim | open |
 | wake_time | wake.wake_time_us, 10 mA | 25 us | no value at ss_cold 10 mA; Vout within 2 % near 20 us before the pulses stopped | sim | open |
 | wake_overshoot | wake.vout_peak_v, 10 mA | 1.26 V | no value at ss_cold 10 mA (pulses stopped at 30 us) | sim | open |
 | shutdown_current | shutdown.iin_ua, ff_hot | 5 uA | 0.41 uA | sim | met |
 | noload_current | noload.iin_ua, tt | 150 uA | 48.7 uA | sim | met |
-| loop_stability | step.recovery_us | 10 us | 1.41 us (tt) | sim | met at tt; ss_cold and ff_hot not run |
+| loop_stability | step.recovery_us | 10 us | 1.41 us (tt) | sim | met at tt |
+| loop_stability | | | no value at ss_cold (not back within 1 % before the record ended) | CI of 93afd9a | see pending |
 | load_step_undershoot | step.undershoot_mv | 40 mV (stretch) | 30.8 mV (tt) | sim | printed |
 | bias_startup | bias.start_us | 2 us | 0.070 us (ss_cold) | block | met |
 | model_agreement | model.fsw_error_pct | 15 % | | | open, no model yet |
@@ -100,15 +104,19 @@ pulses of 193 to 213 ns in CCM, about every 290 ns, with Vout at 1.200 V. In bot
 sequencer gave BIAS_EN at 0.2505 us, CMP_EN 32 cycles later, DRV_EN 4 cycles after that, SOFT
 low at 2.938 us and PGOOD at 6.820 us.
 
-These records (45.5 us and 10.8 us) did not show the failure that three of seven signoff runs
-of the present circuits did: the charge bound was lost, so pulses either grew to 1.5 us with the
-coil at 290 mA and Vout at 1.41 V (tt, 50 mA), or stopped altogether (tt and ss_cold, 10 mA). A
-rerun of the signoff deck at tt and 10 mA to its full 69.5 us met it at 50 us: one 870 ns pulse,
-no pulse for 12 us, then one of 4.37 us that took Vout to 2.0 V. That failure is the main
-open item (doc/failures/pulse_gen-charge-bound-lost.md). Reruns with the bias nodes saved traced
-it to a false ZC right after the blanking, which ends the low side with about 90 mA in the coil;
-the body diode then pulls SW to -0.67 V, the disabled zero-cross comparator drags its bias
-output below ground, and the self-biased bias core drops to zero current and stays there.
+These records (45.5 us and 10.8 us) did not show the failure that several signoff runs of the
+present circuits did: the charge bound was lost, so pulses either grew to 1.5 us with the coil at
+290 mA and Vout at 1.41 V (tt, 50 mA), or stopped altogether (tt and ss_cold, 10 mA). Reruns with
+the sequencer's nodes saved found the cause (doc/failures/latch-state-flips.md): in a time
+step where the power stage switched, the sequencer's flip-flops changed state with no clock
+edge and no reset (RUN became an unused code and BIAS_EN fell), so the bias core switched off and
+the pulse generator lost its bias. No physical path does that. The same thing in the pulse
+generator's IDLE/ARMED latch starts a pulse with the low side while REQ is still low, which drove
+the coil to -8.7 to -11.45 mA at ss_cold and 1 mA. Neither the sparse solver, gear integration nor a 2 ns
+step ceiling stopped these changes in diagnostic runs, so the benches are unchanged and the
+rows they void stay pending. A first reading
+of the same traces had blamed a false ZC and the zero-cross comparator's bias; that reading was
+wrong, as the note on the lost charge bound now says.
 
 The last 4 us of the af27230 records at tt, 10 and 50 mA, where both regulated, are plotted in
 `doc/steady_10ma_tt.png` and `doc/steady_50ma_tt.png` (`make plots`).
@@ -121,9 +129,11 @@ is cut off 1.6 us after PGOOD, and its source gives a set number of periods (10 
 and `step`), because the edges of a running source stay time-step breakpoints even behind an open
 switch: without the count, the idle stretches of a 1 mA record took about 480 time points a
 microsecond and a run 23 minutes. A diagnostic `steady` run at tt, 10 mA, of 45.5 us
-took 738 s of analysis on one core (with an intermediate divider). The full `signoff run` has
-about 55 converter runs. The CI run of commit 68446c5 took 73 minutes on eight cores, 40 of them
-in one run that timed out, and no full run of the present circuits has finished.
+took 738 s of analysis on one core (with an intermediate divider); 50 us at tt and 10 mA took
+577 s in a later diagnostic run. The full `signoff run` has
+about 55 converter runs. The CI run of commit 93afd9a took 102 minutes on eight cores, with
+the wake-up at tt and 100 mA stopped at its 40-minute time-out; the wake and step benches are now
+listed first, so that their long runs start first.
 
 ## Pinout
 

@@ -42,8 +42,9 @@ block benches on the same schematics.
 
 The 10 mA runs of that signoff run at tt and ss_cold gave no figures: the converter stopped
 pulsing after several microseconds. At tt and 50 mA the last two pulses outran the charge bound
-(1.5 us, 290 mA), which set the ripple and period figures of that run. Both failures are open
-(`doc/failures/pulse_gen-charge-bound-lost.md`) and listed in `signoff/pending`.
+(1.5 us, 290 mA), which set the ripple and period figures of that run. Both came from flip-flops
+that changed state without a clock in the simulation (`doc/failures/latch-state-flips.md`), which
+is not removed yet; the rows stay in `signoff/pending`.
 
 ![steady state at 10 mA, tt](steady_10ma_tt.png)
 

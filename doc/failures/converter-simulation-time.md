@@ -20,7 +20,8 @@ about 2,000 time points per microsecond.
   with a metal resistor near the characteristic impedance of its bond loop. This halved the points.
 - Benches use `.tran 5n ... 0 20n`.
 - The sequencer gates its clock while regulating, not only while parked.
-- `klu` for every simulation, which halves the factor time.
+- `klu` for every simulation, which halves the factor time. Kit latches changing state without
+  a clock (latch-state-flips.md) happen with the sparse solver too.
 
 `abstol=1e-9 chgtol=1e-13` cut the points of a clocked idle run by about 2.5 times, but the kit
 flip-flops then missed captures (see the sequencer note), and `bypass=1` with those tolerances

@@ -52,13 +52,17 @@ mismatch samples stopped for 4.5 us (ff_hot-mismatch-regulation.md).
   count went up, see zcd-trip-on-dcm-slope.md), and the bias core can be switched off by a
   negative swing on one of its outputs.
 
+## Cause found later
+
+The chain above starts one step too late. A further rerun with the sequencer's nodes saved shows
+that BIAS_EN fell to 0 V in the same time step in which the low side ended, with no clock edge
+and no reset on any flip-flop: the sequencer's state became an unused code. The bias core
+switched off because BIAS_EN fell, not because of IB_ZCD, and the short low side and the swing
+of IB_ZCD below ground follow from the lost bias. The flip-flops changed state with no physical
+cause, in the simulation (latch-state-flips.md). So the two faults named above are not faults of the
+circuit; the first reading of the traces was wrong.
+
 ## Status
 
-Open. function_typical, function_corners, periodic_switching, vout_accuracy and the three wake
-rows are in `signoff/pending` with this as their reason; the wake run at ss_cold and 10 mA
-(`signoff sim`) settled within 2 % near 20 us and then stopped pulsing at 30 us. The next steps are: a zcd bench case that ends a
-high-side pulse with 100 mA in the coil and checks that ZC is low when the blanking ends; a
-first-stage reset at the end of HS or a longer blanking; output devices of the bias block that
-cannot pull NG when their drain goes below ground (a cascode or a clamp to AVSS, and a
-zero-cross bias that is steered into a dummy load instead of switched off); and a start-up
-device that also acts while BIAS_EN stays high.
+Open, as a simulation fault: see latch-state-flips.md. The rows that lost figures to these
+stops stay in `signoff/pending`.

@@ -29,7 +29,9 @@ The delay still sits close to its 20 ns limit at ss_cold and ZC close to
 of the high-impedance node is the next step if mismatch or layout moves
 either figure.
 
-Found later in a converter run (tt, 10 mA, see pulse_gen-charge-bound-lost.md): after a
-high-side pulse ZC can still be high when the 10 ns blanking ends, so the low side ends at once
-with about 90 mA in the coil. The zcd bench does not test this case yet (its `zc_glitch_v`
-window is printed, not judged), so the rows above do not show it.
+A converter run (tt, 10 mA, see pulse_gen-charge-bound-lost.md) once ended a low side with about
+90 mA in the coil, which first looked like a false ZC after the blanking. A later rerun showed
+that BIAS_EN had fallen in the same time step (a flip-flop changing state without a clock in the simulation,
+latch-state-flips.md), so the zero-cross comparator had lost its bias; no false ZC of a
+biased comparator has been seen. The zcd bench prints `zc_glitch_v` over the high-side pulse
+and the first 33 ns of the low side at 100 mA; it is not judged.
