@@ -26,15 +26,32 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	@test -s $@
 
 # synthesise the sequencer onto kit cells and write it as SPICE
-synth: $(BUILD)/synth/sequencer.spice
+SYNTH := $(BUILD)/synth
 
-$(BUILD)/synth/sequencer.spice: rtl/sequencer.sv synth/sequencer.tcl synth/write_spice.tcl
+synth: $(SYNTH)/sequencer.spice $(SYNTH)/sequencer_run.ic $(SYNTH)/sequencer_probes.spice
+
+$(SYNTH)/sequencer.spice: rtl/sequencer.sv synth/sequencer.tcl synth/netlist.tcl synth/write_spice.tcl
 	@mkdir -p $(@D)
 	SYNTH_OUT=$(@D) TMPDIR=/tmp yosys -q -l $(@D)/yosys.log -c synth/sequencer.tcl
 	tclsh synth/write_spice.tcl $(@D)/sequencer.json sequencer $(KIT_CELLS) $@
 
+# register bits of the RTL at rest in RUN
+$(SYNTH)/sequencer_run.txt: rtl/sequencer.sv synth/sequencer_run_tb.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $(@D)/sequencer_run_tb.vvp rtl/sequencer.sv synth/sequencer_run_tb.sv
+	vvp -n $(@D)/sequencer_run_tb.vvp > $@.tmp
+	@grep -q "^end of registers$$" $@.tmp
+	@mv $@.tmp $@
+
+# RUN preset and probe names, with the node names of the converter benches
+$(SYNTH)/sequencer_run.ic $(SYNTH)/sequencer_probes.spice &: $(SYNTH)/sequencer.spice $(SYNTH)/sequencer_run.txt \
+    spice/ourpulsebuck.spice benches/board.spice synth/netlist.tcl synth/write_preset.tcl
+	tclsh synth/write_preset.tcl $(SYNTH)/sequencer.json sequencer $(SYNTH)/sequencer_run.txt \
+	  $(SYNTH)/sequencer.spice spice/ourpulsebuck.spice benches/board.spice \
+	  $(SYNTH)/sequencer_run.ic $(SYNTH)/sequencer_probes.spice
+
 # project tests: RTL and gate netlist in Icarus, measurement scripts on known records
-test: test-rtl test-gates test-measure
+test: test-rtl test-gates test-preset test-measure
 
 test-rtl:
 	@mkdir -p $(BUILD)/tests
@@ -53,12 +70,20 @@ test-gates: synth
 	vvp -n $(BUILD)/tests/sequencer_gates.vvp | tee $(BUILD)/tests/sequencer_gates.log
 	@grep -q "^[0-9]* passed, 0 failed" $(BUILD)/tests/sequencer_gates.log
 
+# sequencer as kit transistors held in RUN by its preset, clock low
+.PHONY: test-preset
+test-preset: synth
+	@mkdir -p $(BUILD)/tests
+	tclsh tests/rtl/sequencer_preset.tcl $(SYNTH) $(BUILD)/tests/preset | tee $(BUILD)/tests/sequencer_preset.log
+	@grep -q "^[0-9]* passed, 0 failed" $(BUILD)/tests/sequencer_preset.log
+
 test-measure:
 	tclsh tests/measure/test_converter.tcl
+	tclsh tests/measure/test_run_times.tcl
 
 # converter at the typical corner, 10 and 50 mA
 typical: all
-	signoff sim $(CONFIG) steady --corner tt --at iload=10m,50m
+	signoff sim $(CONFIG) steady --corner tt --at iload=10m,50m --samples 0
 
 signoff: all
 	signoff run $(CONFIG)

@@ -1,27 +1,53 @@
 * ourpulsebuck input current at no load
 
+.param en_start = 0
 .param t_en = 100n
-.param clock_stops = 0
-.param clock_cycles = 1e6
 .param t_off = 1
 
 .include $ROOT/spice/ourpulsebuck.spice
 .include $ROOT/benches/board.spice
 
+* 16 MHz clock with 0.2 ns edges to the end of the record
+vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
+
 * start just above regulation so that the window after PGOOD holds no pulse
 .ic v(vout)=1.22 v(vout_esr)=1.22 v(fb)=1.22
 
-.tran 5n 14u 0 20n
+.tran 5n 10.5u 0 20n
 
 .control
 set num_threads=1
-save v(pgood) v(xdut.gp) v(supply) i(vsupply)
+save v(xdut.gp) v(supply) i(vsupply) v(en) v(pgood)
+save v(xdut.bias_en) v(xdut.cmp_en) v(xdut.drv_en) v(xdut.soft) $seq_req_sync
+save v(avdd) v(clk) v(rst_n) v(xdut.hs) v(xdut.ls) v(xdut.xpulse.ct) $seq_clock $seq_state
 run
+
+* converter signals
 let iin = -i(vsupply)
-let pgood = v(pgood) / v(supply)
 let hs = 1 - v(xdut.gp) / v(supply)
+
+* logic state, normalised to the logic supply
+let avdd = v(avdd)
+let clk = v(clk) / avdd
+let gclk = $seq_clock / avdd
+let rst_n = v(rst_n) / avdd
+let en = v(en) / avdd
+let bias_en = v(xdut.bias_en) / avdd
+let cmp_en = v(xdut.cmp_en) / avdd
+let drv_en = v(xdut.drv_en) / avdd
+let soft = v(xdut.soft) / avdd
+let pgood = v(pgood) / avdd
+let req_sync = $seq_req_sync / avdd
+let hs_set = v(xdut.hs) / avdd
+let ls_set = v(xdut.ls) / avdd
+* The logic trip lasts about 1 ns, shorter than most time steps, so the
+* record marks the charge on the timing capacitor instead: trip crosses one
+* half where CT passes a quarter of the supply, about 60% of the level at
+* which the threshold inverter ends the pulse.
+let trip = v(xdut.xpulse.ct) / (0.5 * avdd)
+
 set wr_singlescale
 set wr_vecnames
-wrdata noload.dat iin pgood hs
+wrdata noload.dat iin hs avdd clk gclk rst_n en bias_en cmp_en drv_en soft pgood req_sync hs_set ls_set trip $seq_state
 .endc
 .end

@@ -1,10 +1,7 @@
 * ourpulsebuck wake-up from a discharged output
 
+.param en_start = 0
 .param t_en = 100n
-.param clock_stops = 1
-* The source gives 25 us of clock at 10 mA and 40 us at 100 mA, which covers
-* the first trip and SOFT going low in each record.
-.param clock_cycles = {iload > 20m ? 640 : 400}
 .param t_off = 1
 .param period_guess = {max(30n / iload, 250n)}
 * At 10 mA the record ends 1 us after the 25 us limit plus three periods. At
@@ -15,20 +12,53 @@
 .include $ROOT/spice/ourpulsebuck.spice
 .include $ROOT/benches/board.spice
 
+* 16 MHz clock, opened about 1.6 us after PGOOD rises however late that is
+vclock clock_running 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
+eclock_stop clock_stop_drive 0 pgood 0 1
+rclock_stop clock_stop_drive clock_stop 2k
+cclock_stop clock_stop 0 1n
+sclock clock_running clock_source 0 clock_stop clock_switch
+.model clock_switch sw vt={-0.5 * vdd} vh={0.05 * vdd} ron=1 roff=1e9
+rclock_hold clock_source 0 1meg
+
 rload vout 0 {1.2 / iload}
 
 .tran 5n {t_stop} 0 20n
 
 .control
 set num_threads=1
-save v(vout) i(vil) v(xdut.gp) v(supply) v(en)
+save v(vout) i(vil) v(xdut.gp) v(supply) v(en) v(pgood)
+save v(xdut.bias_en) v(xdut.cmp_en) v(xdut.drv_en) v(xdut.soft) $seq_req_sync
+save v(avdd) v(clk) v(rst_n) v(xdut.hs) v(xdut.ls) v(xdut.xpulse.ct) $seq_clock $seq_state
 run
+
+* converter signals
 let vout = v(vout)
 let il = i(vil)
-let en = v(en) / v(supply)
 let hs = 1 - v(xdut.gp) / v(supply)
+
+* logic state, normalised to the logic supply
+let avdd = v(avdd)
+let clk = v(clk) / avdd
+let gclk = $seq_clock / avdd
+let rst_n = v(rst_n) / avdd
+let en = v(en) / avdd
+let bias_en = v(xdut.bias_en) / avdd
+let cmp_en = v(xdut.cmp_en) / avdd
+let drv_en = v(xdut.drv_en) / avdd
+let soft = v(xdut.soft) / avdd
+let pgood = v(pgood) / avdd
+let req_sync = $seq_req_sync / avdd
+let hs_set = v(xdut.hs) / avdd
+let ls_set = v(xdut.ls) / avdd
+* The logic trip lasts about 1 ns, shorter than most time steps, so the
+* record marks the charge on the timing capacitor instead: trip crosses one
+* half where CT passes a quarter of the supply, about 60% of the level at
+* which the threshold inverter ends the pulse.
+let trip = v(xdut.xpulse.ct) / (0.5 * avdd)
+
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat vout il en hs
+wrdata wake.dat vout il hs avdd clk gclk rst_n en bias_en cmp_en drv_en soft pgood req_sync hs_set ls_set trip $seq_state
 .endc
 .end

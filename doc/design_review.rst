@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reviewers who had no part in it and who worked
-concrete cases through it at the worst corner. A second reading of the plan added case S1, and the converter runs added S2 and S3. Each
+concrete cases through it at the worst corner. A second reading of the plan added case S1, the converter runs added S2 and S3, and a review of the first converter added L1 to L10. Each
 finding below names the failing case, how much it matters, what the plan now does about it, and the
 run that shows the fix. No limit was eased for any of them.
 
@@ -125,3 +125,62 @@ run that shows the fix. No limit was eased for any of them.
        that changed state without a clock are in the note on latch state flips.
      - a diagnostic ``steady`` run at tt, 10 mA, that also saved the sequencer outputs (not part of
        CI): BIAS_EN 0.2505 us, CMP_EN 2.2505 us, DRV_EN 2.5006 us, PGOOD 6.820 us
+   * - L1
+     - tt, 10 mA, ``steady``. In one accepted step of several nanoseconds at the end of a high-side
+       pulse, twelve sequencer flip-flops changed state with the gated clock at 0 V and RST_N high,
+       and BIAS_EN fell. ngspice held each charge against a chgtol of 1e-14 C, ten times the charge
+       of a kit-cell node.
+     - blocked every converter row
+     - ``chgtol=1e-16`` for every bench, and the synchroniser's D input held still in RUN.
+     - ``state_changes`` of every converter bench, a row at every corner where it runs
+   * - L2
+     - tt and ss_cold, ``steady``. ARMED followed IDLE, so a partial HS set armed the low side before
+       the charge trip, and the coil reached -10.14 mA at ss_cold and 1 mA.
+     - blocked negative_current
+     - Only the trip, while HS is set, sets ARMED, and ARMED ends HS. An HS ended by REQ or DRV_EN
+       goes to IDLE.
+     - ``pulse_gen`` ls_unarmed with REQ runts at every corner; ``ls_unarmed`` of every converter
+       bench
+   * - L3
+     - With chgtol=1e-16 the clocked wake-up of each ``steady`` run took most of its 1,000 s.
+     - blocked the CI time
+     - ``steady`` and ``step`` start in RUN from a preset written by the synthesis step, with CLK
+       held low.
+     - CI time of each bench, printed by ``.ci/run``
+   * - L4
+     - The bench clock source stopped after a count, which could freeze a late wake-up in RAMP.
+     - hid sequencer faults
+     - ``wake`` opens the clock 1.6 us after PGOOD however late it comes; ``noload`` and
+       ``shutdown`` run it to the end.
+     - ``pgood_end`` of ``wake``, ``noload`` and ``shutdown``
+   * - L5
+     - The zero-cross comparator rests in its permissive states while it settles.
+     - risks wake_peak_current
+     - Not built yet (listed in ``signoff/pending``).
+     - the zcd cases of the plan, not built yet
+   * - L6
+     - tt, 50 mA. A pulse began 17 ns after the previous one ended, and periods spread 18 to 172%.
+     - blocks periodic_switching
+     - Not mended yet (listed in ``signoff/pending``).
+     - ``steady`` period_var_pct at 10, 50 and 100 mA
+   * - L7
+     - il_neg_ma came from the two measured periods only.
+     - weakened negative_current
+     - The minimum over the whole record from the load switching on.
+     - ``make test-measure``; ``steady`` il_neg_ma at 1 mA
+   * - L8
+     - The results table listed a row twice, and the failure notes blamed the wrong blocks.
+     - misled a reader
+     - One line a row from one named run; the notes rewritten to the mechanisms of L1 and L2.
+     - README and ``doc/failures``
+   * - L9
+     - The sequencer as transistors had miscounted at clock edges, and no row read its outputs.
+     - hid logic faults
+     - ``wake``, ``noload`` and ``shutdown`` print each step length in clock cycles against the RTL.
+     - the ``*_cycles`` rows of the project's own configuration
+   * - L10
+     - At 100 mA the soft valley level barely exceeds the load, so wake-up into full load takes about
+       35 us.
+     - risks a user's wake-up at full load, costs CI time
+     - Not mended yet (listed in ``signoff/pending``).
+     - ``wake`` at 100 mA

@@ -51,13 +51,15 @@ module sequencer (
   );
 
   // synchronise EN and REQ
+  // REQ is masked once PGOOD is high: nothing in RUN reads it, and a D input
+  // that follows every pulse while the clock is gated costs power for nothing.
   always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
       en_sync  <= 2'b00;
       req_sync <= 2'b00;
     end else begin
       en_sync  <= {en_sync[0], en};
-      req_sync <= {req_sync[0], req & cmp_en};
+      req_sync <= {req_sync[0], req & cmp_en & !pgood};
     end
   end
 

@@ -7,7 +7,8 @@ set out $::env(SYNTH_OUT)
 read_liberty -lib $liberty
 read_slang -D SKY130_CLOCK_GATE rtl/sequencer.sv --top sequencer
 hierarchy -check -top sequencer
-synth -top sequencer -flatten
+# keep the RTL state encoding, since the RUN preset is written from it
+synth -top sequencer -flatten -nofsm
 
 # map registers and latches, then logic
 dfflibmap -liberty $liberty -dont_use *lpflow*

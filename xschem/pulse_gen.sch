@@ -212,26 +212,29 @@ C {devices/lab_pin.sym} 620 900 0 0 {name=l87 sel=true lab=AVSS}
 C {sky130_stdcells/inv_1.sym} 900 900 0 0 {name=x24 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 860 900 0 0 {name=l88 sel=true lab=TB}
 C {devices/lab_pin.sym} 940 900 0 0 {name=l89 sel=true lab=TRIP}
-T {cycle state: HS latch and LS-armed latch} 0 1110 0 0 0.3 0.3 {}
+T {cycle state: HS latch and ARMED latch} 0 1110 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} 200 1200 0 0 {name=x1 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 160 1200 0 0 {name=l90 sel=true lab=DRV_EN}
 C {devices/lab_pin.sym} 240 1200 0 0 {name=l91 sel=true lab=DRV_B}
 C {sky130_stdcells/inv_1.sym} 500 1200 0 0 {name=x2 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 460 1200 0 0 {name=l92 sel=true lab=SOFT}
 C {devices/lab_pin.sym} 540 1200 0 0 {name=l93 sel=true lab=SOFT_B}
-C {sky130_stdcells/nor2_1.sym} 800 1200 0 0 {name=x3 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 740 1180 0 0 {name=l94 sel=true lab=SOFT_B}
-C {devices/lab_pin.sym} 740 1220 0 0 {name=l95 sel=true lab=REQ}
+C {sky130_stdcells/nor3_1.sym} 800 1200 0 0 {name=x3 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 740 1160 0 0 {name=l94 sel=true lab=SOFT_B}
+C {devices/lab_pin.sym} 740 1200 0 0 {name=l95 sel=true lab=REQ}
+C {devices/lab_pin.sym} 740 1240 0 0 {name=l158 sel=true lab=ARMED}
 C {devices/lab_pin.sym} 860 1200 0 0 {name=l96 sel=true lab=SOFT_END}
-C {sky130_stdcells/or3_1.sym} 1100 1200 0 0 {name=x4 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1040 1160 0 0 {name=l97 sel=true lab=TRIP}
-C {devices/lab_pin.sym} 1040 1200 0 0 {name=l98 sel=true lab=DRV_B}
-C {devices/lab_pin.sym} 1040 1240 0 0 {name=l99 sel=true lab=SOFT_END}
-C {devices/lab_pin.sym} 1160 1200 0 0 {name=l100 sel=true lab=R_HS}
+C {sky130_stdcells/a211o_1.sym} 1100 1200 0 0 {name=x4 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1020 1140 0 0 {name=l97 sel=true lab=ARMED}
+C {devices/lab_pin.sym} 1020 1180 0 0 {name=l159 sel=true lab=TRIP}
+C {devices/lab_pin.sym} 1020 1220 0 0 {name=l98 sel=true lab=DRV_B}
+C {devices/lab_pin.sym} 1020 1260 0 0 {name=l99 sel=true lab=SOFT_END}
+C {devices/lab_pin.sym} 1180 1200 0 0 {name=l100 sel=true lab=R_HS}
 C {sky130_stdcells/nor2_1.sym} 1400 1200 0 0 {name=x5 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1340 1180 0 0 {name=l101 sel=true lab=R_HS}
 C {devices/lab_pin.sym} 1340 1220 0 0 {name=l102 sel=true lab=HS_QB}
 C {devices/lab_pin.sym} 1460 1200 0 0 {name=l103 sel=true lab=HS_I}
+T {The trip ends HS only through ARMED. REQ falling with SOFT high ends HS only once ARMED is clear, so a hand-over HS cut short goes to IDLE, not back to LS.} 1550 1180 0 0 0.2 0.2 {}
 C {sky130_stdcells/nor2_1.sym} 200 1400 0 0 {name=x6 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 140 1380 0 0 {name=l104 sel=true lab=S_HS}
 C {devices/lab_pin.sym} 140 1420 0 0 {name=l105 sel=true lab=HS_I}
@@ -240,9 +243,10 @@ C {sky130_stdcells/nor2_1.sym} 500 1400 0 0 {name=x7 VGND=AVSS VNB=AVSS VPB=AVDD
 C {devices/lab_pin.sym} 440 1380 0 0 {name=l107 sel=true lab=HS_I}
 C {devices/lab_pin.sym} 440 1420 0 0 {name=l108 sel=true lab=ARMED}
 C {devices/lab_pin.sym} 560 1400 0 0 {name=l109 sel=true lab=IDLE_I}
-C {sky130_stdcells/nor2_1.sym} 800 1400 0 0 {name=x8 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 740 1380 0 0 {name=l110 sel=true lab=BLANK_B}
-C {devices/lab_pin.sym} 740 1420 0 0 {name=l111 sel=true lab=VL}
+C {sky130_stdcells/nor3_1.sym} 800 1400 0 0 {name=x8 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 740 1360 0 0 {name=l110 sel=true lab=BLANK_B}
+C {devices/lab_pin.sym} 740 1400 0 0 {name=l111 sel=true lab=VL}
+C {devices/lab_pin.sym} 740 1440 0 0 {name=l160 sel=true lab=TRIP}
 C {devices/lab_pin.sym} 860 1400 0 0 {name=l112 sel=true lab=LS_OK}
 C {sky130_stdcells/or2_1.sym} 1100 1400 0 0 {name=x9 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1040 1380 0 0 {name=l113 sel=true lab=IDLE_I}
@@ -253,23 +257,38 @@ C {devices/lab_pin.sym} 1340 1360 0 0 {name=l116 sel=true lab=REQ}
 C {devices/lab_pin.sym} 1340 1400 0 0 {name=l117 sel=true lab=DRV_EN}
 C {devices/lab_pin.sym} 1340 1440 0 0 {name=l118 sel=true lab=COND}
 C {devices/lab_pin.sym} 1460 1400 0 0 {name=l119 sel=true lab=S_HS}
-C {sky130_stdcells/a21o_1.sym} 200 1600 0 0 {name=x11 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 120 1560 0 0 {name=l120 sel=true lab=ZC}
-C {devices/lab_pin.sym} 120 1600 0 0 {name=l121 sel=true lab=BLANK_DONE}
-C {devices/lab_pin.sym} 120 1640 0 0 {name=l122 sel=true lab=DRV_B}
+T {Hand-over from LS needs TRIP low, so it never meets the ARMED-and-TRIP reset of HS.} 1550 1380 0 0 0.2 0.2 {}
+C {sky130_stdcells/a211o_1.sym} 200 1600 0 0 {name=x11 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 120 1540 0 0 {name=l120 sel=true lab=ZC}
+C {devices/lab_pin.sym} 120 1580 0 0 {name=l121 sel=true lab=BLANK_DONE}
+C {devices/lab_pin.sym} 120 1620 0 0 {name=l122 sel=true lab=DRV_B}
+C {devices/lab_pin.sym} 120 1660 0 0 {name=l161 sel=true lab=CLR_ARM}
 C {devices/lab_pin.sym} 280 1600 0 0 {name=l123 sel=true lab=R_ARM}
 C {sky130_stdcells/nor2_1.sym} 500 1600 0 0 {name=x12 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 440 1580 0 0 {name=l124 sel=true lab=R_ARM}
-C {devices/lab_pin.sym} 440 1620 0 0 {name=l125 sel=true lab=IDLE_I}
+C {devices/lab_pin.sym} 440 1620 0 0 {name=l125 sel=true lab=ARMED_B}
 C {devices/lab_pin.sym} 560 1600 0 0 {name=l126 sel=true lab=ARMED}
-C {sky130_stdcells/nor2_1.sym} 800 1600 0 0 {name=x14 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 740 1580 0 0 {name=l127 sel=true lab=IDLE_I}
-C {devices/lab_pin.sym} 740 1620 0 0 {name=l128 sel=true lab=HS_I}
-C {devices/lab_pin.sym} 860 1600 0 0 {name=l129 sel=true lab=LS_I}
-C {sky130_stdcells/inv_1.sym} 1100 1600 0 0 {name=x19 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
-C {devices/lab_pin.sym} 1060 1600 0 0 {name=l130 sel=true lab=HS_I}
-C {devices/lab_pin.sym} 1140 1600 0 0 {name=l131 sel=true lab=HS_B}
-T {IDLE_I doubles as the complement of ARMED} 0 1800 0 0 0.2 0.2 {}
+C {sky130_stdcells/nor2_1.sym} 800 1600 0 0 {name=x13 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 740 1580 0 0 {name=l162 sel=true lab=S_ARM}
+C {devices/lab_pin.sym} 740 1620 0 0 {name=l163 sel=true lab=ARMED}
+C {devices/lab_pin.sym} 860 1600 0 0 {name=l164 sel=true lab=ARMED_B}
+C {sky130_stdcells/nor3_1.sym} 1100 1600 0 0 {name=x14 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1040 1560 0 0 {name=l127 sel=true lab=ARMED_B}
+C {devices/lab_pin.sym} 1040 1600 0 0 {name=l128 sel=true lab=HS_I}
+C {devices/lab_pin.sym} 1040 1640 0 0 {name=l165 sel=true lab=DRV_B}
+C {devices/lab_pin.sym} 1160 1600 0 0 {name=l129 sel=true lab=LS_I}
+C {sky130_stdcells/inv_1.sym} 1400 1600 0 0 {name=x19 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1360 1600 0 0 {name=l130 sel=true lab=HS_I}
+C {devices/lab_pin.sym} 1440 1600 0 0 {name=l131 sel=true lab=HS_B}
+C {sky130_stdcells/and2_1.sym} 1700 1600 0 0 {name=x28 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1640 1580 0 0 {name=l166 sel=true lab=HS_I}
+C {devices/lab_pin.sym} 1640 1620 0 0 {name=l167 sel=true lab=TRIP}
+C {devices/lab_pin.sym} 1760 1600 0 0 {name=l168 sel=true lab=S_ARM}
+C {sky130_stdcells/nor2_1.sym} 2000 1600 0 0 {name=x29 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
+C {devices/lab_pin.sym} 1940 1580 0 0 {name=l169 sel=true lab=HS_B}
+C {devices/lab_pin.sym} 1940 1620 0 0 {name=l170 sel=true lab=TRIP}
+C {devices/lab_pin.sym} 2060 1600 0 0 {name=l171 sel=true lab=CLR_ARM}
+T {Only the trip during HS sets ARMED. HS with TRIP still low clears it, so set and clear never overlap, and IDLE stays low through a hand-over. LS is held low while DRV_EN is low, so the reset race there cannot pulse it.} 0 1720 0 0 0.2 0.2 {}
 T {10 ns blanking from the start of LS} 0 1860 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} 100 1950 0 0 {name=x15 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 60 1950 0 0 {name=l132 sel=true lab=LS_I}

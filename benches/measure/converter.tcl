@@ -3,100 +3,212 @@
 #
 # Usage: converter.tcl MODE FILE [PERIODS]
 # (steady takes PERIODS from a column named periods when it is not given)
-#   steady  whole switching periods at the end of the record
-#   wake    wake-up from the EN edge to the end of the record
-#   noload  input current in the pulse-free window after PGOOD
-#   step    undershoot and recovery after the load step
+#   steady    whole switching periods at the end of the record
+#   wake      wake-up from the EN edge to the end of the record
+#   noload    input current in the pulse-free window after PGOOD
+#   step      undershoot and recovery after the load step
+#   shutdown  sequencer steps of a wake-up followed by parking
 # FILE is written by ngspice wrdata with wr_singlescale and wr_vecnames.
 # Every figure is printed as "name = value"; any fault exits 1.
 
 set nominal_vout 1.2
+
+# Step lengths in 16 MHz CLK cycles, counted by hand through the always_ff
+# blocks of rtl/sequencer.sv. Recount them whenever its cycle constants change.
+set rtl_cycles {
+    en_bias    3
+    bias_cmp   32
+    cmp_drv    4
+    trip_soft  2
+    trip_pgood 64
+    en_park    3
+    park_bias  8
+}
+
+# the trip is first possible at this clock edge after the one that raised
+# DRV_EN (ARM_CYCLES + 1 in rtl/sequencer.sv)
+set arm_edges 5
+
+# a flip-flop change later than this after a gated clock edge is unclocked
+set clock_window 3e-9
+
+# columns of the state counts and of the sequencer steps
+set flip_flop_prefix "v(xdut.xsequencer."
+set state_columns {gclk rst_n hs_set ls_set trip}
+set sequence_columns {clk en bias_en cmp_en drv_en soft pgood req_sync}
 
 proc fail {message} {
     puts stderr "converter.tcl: $message"
     exit 1
 }
 
-# read named columns into lists
-proc read_record {path} {
+# Read the record in one pass. Only the analog columns are kept point by
+# point, because a record can hold a few hundred thousand rows of 40 columns.
+# Logic columns are kept as their 0.5 crossings, and every flip-flop column
+# as the times where it crosses half of AVDD.
+proc read_record {path analog logic} {
+    global flip_flop_prefix
     if {![file readable $path]} {fail "no waveform file $path"}
     set handle [open $path]
-    set header [gets $handle]
-    set names [regexp -all -inline {\S+} $header]
+    fconfigure $handle -translation binary
+    set names [regexp -all -inline {\S+} [gets $handle]]
     if {[lindex $names 0] ne "time" || [llength $names] < 2} {
         fail "no time header in $path"
     }
-    foreach name $names {set columns($name) {}}
+    set width [llength $names]
+
+    # locate the columns
+    foreach name [concat avdd $analog $logic] {
+        set column($name) [lsearch -exact $names $name]
+        if {$column($name) < 0} {fail "the record has no column $name"}
+    }
+    set flip_flops [lsearch -all -nocase -glob $names "$flip_flop_prefix*"]
+    if {[llength $flip_flops] == 0} {fail "the record has no flip-flop column (${flip_flop_prefix}NAME)"}
+    set avdd $column(avdd)
+    set analog_index [lmap name $analog {set column($name)}]
+    set logic_index [lmap name $logic {set column($name)}]
+    foreach name $analog {set values($name) {}}
+    foreach name $logic {
+        set rises($name) {}
+        set falls($name) {}
+    }
+    set times {}
+    set flip_flop_crossings {}
+
+    # Scan the rows. A field that is not a number ends the scan early, and
+    # the trailing %s catches anything after the last column.
+    set format "[string repeat {%g } $width]%s"
     set count 0
-    set last_time -Inf
-    while {[gets $handle line] >= 0} {
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} continue
-        if {[llength $fields] != [llength $names]} {
-            fail "line [expr {$count + 2}] of $path has [llength $fields] fields, not [llength $names]"
+    set line_number 1
+    while {[gets $handle text] >= 0} {
+        incr line_number
+        set line [scan $text $format]
+        if {[llength $line] == 1} continue
+        if {![string is double -strict [lindex $line end-1]] || [lindex $line end] ne ""} {
+            fail "line $line_number of $path is not $width numbers"
         }
-        foreach name $names value $fields {
-            if {![string is double -strict $value]} {
-                fail "line [expr {$count + 2}] of $path: '$value' is not a number"
+        set time [lindex $line 0]
+        set levels [lmap index $logic_index {expr {[lindex $line $index] >= 0.5}}]
+        set half [expr {0.5 * [lindex $line $avdd]}]
+        set states [lmap index $flip_flops {expr {[lindex $line $index] > $half}}]
+
+        if {$count == 0} {
+            foreach name $names value [lrange $line 0 end-1] {dict set first $name $value}
+            set initial $levels
+        } else {
+            if {$time < $last_time} {fail "time runs backwards at line $line_number of $path"}
+            set step [expr {$time - $last_time}]
+            if {$levels ne $last_levels} {
+                foreach name $logic index $logic_index old $last_levels new $levels {
+                    if {$old == $new} continue
+                    set before [lindex $last_line $index]
+                    set after [lindex $line $index]
+                    set at [expr {$last_time + $step * (0.5 - $before) / ($after - $before)}]
+                    if {$new} {lappend rises($name) $at} else {lappend falls($name) $at}
+                }
             }
-            lappend columns($name) $value
+            if {$states ne $last_states} {
+                set last_half [expr {0.5 * [lindex $last_line $avdd]}]
+                foreach index $flip_flops old $last_states new $states {
+                    if {$old == $new} continue
+                    set before [expr {[lindex $last_line $index] - $last_half}]
+                    set after [expr {[lindex $line $index] - $half}]
+                    lappend flip_flop_crossings [expr {$last_time + $step * $before / ($before - $after)}]
+                }
+            }
         }
-        set time [lindex $fields 0]
-        if {$time < $last_time} {fail "time runs backwards at line [expr {$count + 2}] of $path"}
+
+        lappend times $time
+        foreach name $analog index $analog_index {lappend values($name) [lindex $line $index]}
+        set last_line $line
         set last_time $time
+        set last_levels $levels
+        set last_states $states
         incr count
     }
     close $handle
     if {$count < 3} {fail "$path holds only $count points"}
-    return [array get columns]
-}
 
-proc need {record name} {
-    if {![dict exists $record $name]} {fail "the record has no column $name"}
-    return [dict get $record $name]
-}
-
-# times where a 0..1 signal crosses one half upwards, interpolated
-proc rising_edges {times values} {
-    set edges {}
-    set previous [lindex $values 0]
-    set previous_time [lindex $times 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        if {$previous < 0.5 && $value >= 0.5} {
-            lappend edges [expr {$previous_time + ($time - $previous_time) * (0.5 - $previous) / ($value - $previous)}]
-        }
-        set previous $value
-        set previous_time $time
+    foreach name $logic old $initial new $last_levels {
+        dict set record initial $name $old
+        dict set record final $name $new
+        dict set record rises $name $rises($name)
+        dict set record falls $name $falls($name)
     }
-    return $edges
+    dict set record time $times
+    dict set record values [array get values]
+    dict set record first $first
+    dict set record flip_flop_crossings [lsort -real $flip_flop_crossings]
+    return $record
+}
+
+proc column {record name} {
+    return [dict get $record values $name]
+}
+
+proc rises {record name} {
+    return [dict get $record rises $name]
+}
+
+proc falls {record name} {
+    return [dict get $record falls $name]
+}
+
+# level of a logic column at a time, from its last crossing at or before it
+proc level_at {record name time} {
+    set rise [lsearch -sorted -real -bisect [rises $record $name] $time]
+    set fall [lsearch -sorted -real -bisect [falls $record $name] $time]
+    if {$rise < 0 && $fall < 0} {return [dict get $record initial $name]}
+    if {$fall < 0} {return 1}
+    if {$rise < 0} {return 0}
+    return [expr {[lindex [rises $record $name] $rise] > [lindex [falls $record $name] $fall]}]
+}
+
+# first time in a sorted list later than a given time
+proc first_after {times after message} {
+    foreach time $times {
+        if {$time > $after} {return $time}
+    }
+    fail $message
+}
+
+# value of a signal at a time, interpolated from the point at or before it
+proc value_at {times values index time} {
+    set value [lindex $values $index]
+    if {$index + 1 >= [llength $times]} {return $value}
+    set left [lindex $times $index]
+    set right [lindex $times $index+1]
+    if {$right <= $left} {return $value}
+    return [expr {$value + ([lindex $values $index+1] - $value) * ($time - $left) / ($right - $left)}]
 }
 
 # trapezoidal mean, maximum and minimum of a signal between two times,
 # interpolated at both ends of the window
 proc window_stats {times values start stop} {
     if {$stop <= $start} {fail "empty window from $start to $stop"}
+    if {$start < [lindex $times 0] || $stop > [lindex $times end]} {
+        fail "the window from $start to $stop is not inside the record"
+    }
+    set first [lsearch -sorted -real -bisect $times $start]
+    set last [lsearch -sorted -real -bisect $times $stop]
+    set start_value [value_at $times $values $first $start]
+    set stop_value [value_at $times $values $last $stop]
+
+    # points inside the window, closed by the stop
+    set inner_times [lrange $times $first+1 $last]
+    set inner_values [lrange $values $first+1 $last]
+    lappend inner_times $stop
+    lappend inner_values $stop_value
     set area 0.0
-    set high -Inf
-    set low Inf
-    set previous_time [lindex $times 0]
-    set previous_value [lindex $values 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        set left [expr {max($previous_time, $start)}]
-        set right [expr {min($time, $stop)}]
-        if {$right > $left && $time > $previous_time} {
-            set slope [expr {($value - $previous_value) / ($time - $previous_time)}]
-            set left_value [expr {$previous_value + $slope * ($left - $previous_time)}]
-            set right_value [expr {$previous_value + $slope * ($right - $previous_time)}]
-            set area [expr {$area + 0.5 * ($left_value + $right_value) * ($right - $left)}]
-            foreach end_value [list $left_value $right_value] {
-                if {$end_value > $high} {set high $end_value}
-                if {$end_value < $low} {set low $end_value}
-            }
-        }
+    set previous_time $start
+    set previous_value $start_value
+    foreach time $inner_times value $inner_values {
+        set area [expr {$area + 0.5 * ($previous_value + $value) * ($time - $previous_time)}]
         set previous_time $time
         set previous_value $value
     }
-    if {$high == -Inf} {fail "no points between $start and $stop"}
+    set high [tcl::mathfunc::max $start_value {*}$inner_values]
+    set low [tcl::mathfunc::min $start_value {*}$inner_values]
     return [list [expr {$area / ($stop - $start)}] $high $low]
 }
 
@@ -104,10 +216,104 @@ proc figure {name value} {
     puts [format "%s = %.6g" $name $value]
 }
 
+# Count flip-flop crossings with no gated clock edge in the window before
+# them while RST_N is high, and low-side sets without a charge trip during
+# the high-side pulse that came before them.
+proc measure_state {record} {
+    global clock_window
+    set clock [rises $record gclk]
+    set changes 0
+    foreach crossing [dict get $record flip_flop_crossings] {
+        if {![level_at $record rst_n $crossing]} continue
+        set edge [lsearch -sorted -real -bisect $clock $crossing]
+        if {$edge >= 0 && $crossing - [lindex $clock $edge] <= $clock_window} continue
+        incr changes
+    }
+
+    # order the pulse events, taking ties as HS rise, trip, HS fall, LS rise
+    set events {}
+    foreach time [rises $record hs_set] {lappend events [list $time hs_rise]}
+    foreach time [rises $record trip] {lappend events [list $time trip]}
+    foreach time [falls $record hs_set] {lappend events [list $time hs_fall]}
+    foreach time [rises $record ls_set] {lappend events [list $time ls_rise]}
+    set high_side [dict get $record initial hs_set]
+    set pulse_seen 0
+    set armed 0
+    set unarmed 0
+    foreach event [lsort -real -index 0 $events] {
+        switch -- [lindex $event 1] {
+            hs_rise {
+                set high_side 1
+                set pulse_seen 1
+                set armed 0
+            }
+            trip {if {$high_side && $pulse_seen} {set armed 1}}
+            hs_fall {set high_side 0}
+            ls_rise {if {!$armed} {incr unarmed}}
+        }
+    }
+
+    figure state_changes $changes
+    figure ls_unarmed $unarmed
+}
+
+# clock edges strictly between two times
+proc cycles {clock start stop} {
+    set count 0
+    foreach edge $clock {
+        if {$edge > $start && $edge < $stop} {incr count}
+    }
+    return $count
+}
+
+# Measure each sequencer step in clock cycles against the RTL, from the
+# first EN rise onward. With parking, the first EN fall after PGOOD starts it.
+proc measure_sequence {record parking} {
+    global rtl_cycles arm_edges
+    set clock [rises $record clk]
+    set en_on [first_after [rises $record en] -Inf "EN never rises"]
+    set bias_on [first_after [rises $record bias_en] $en_on "BIAS_EN does not rise after EN"]
+    set cmp_on [first_after [rises $record cmp_en] $bias_on "CMP_EN does not rise after BIAS_EN"]
+    set drv_on [first_after [rises $record drv_en] $cmp_on "DRV_EN does not rise after CMP_EN"]
+
+    # find the trip edge, reading REQ_SYNC just before each clock edge
+    set raised [lsearch -sorted -real -bisect $clock $drv_on]
+    if {$raised < 0} {fail "no clock edge before DRV_EN rises"}
+    set trip_edge ""
+    foreach edge [lrange $clock [expr {$raised + $arm_edges}] end] {
+        if {![level_at $record req_sync [expr {$edge - 1e-15}]]} {
+            set trip_edge $edge
+            break
+        }
+    }
+    if {$trip_edge eq ""} {fail "REQ_SYNC is never low at an armed clock edge after DRV_EN"}
+    set soft_off [first_after [falls $record soft] $trip_edge "SOFT does not fall after the trip edge"]
+    set pgood_on [first_after [rises $record pgood] $trip_edge "PGOOD does not rise after the trip edge"]
+
+    set lengths [list \
+        en_bias [cycles $clock $en_on $bias_on] \
+        bias_cmp [cycles $clock $bias_on $cmp_on] \
+        cmp_drv [cycles $clock $cmp_on $drv_on] \
+        trip_soft [cycles $clock $trip_edge $soft_off] \
+        trip_pgood [cycles $clock $trip_edge $pgood_on]]
+    if {$parking} {
+        set en_off [first_after [falls $record en] $pgood_on "EN does not fall after PGOOD"]
+        set drv_off [first_after [falls $record drv_en] $en_off "DRV_EN does not fall after EN"]
+        set bias_off [first_after [falls $record bias_en] $drv_off "BIAS_EN does not fall after DRV_EN"]
+        lappend lengths en_park [cycles $clock $en_off $drv_off] park_bias [cycles $clock $drv_off $bias_off]
+    }
+
+    foreach {name length} $lengths {
+        figure ${name}_cycles $length
+        figure ${name}_miss [expr {abs($length - [dict get $rtl_cycles $name])}]
+    }
+    figure pgood_end [dict get $record final pgood]
+}
+
 proc measure_steady {record periods} {
     global nominal_vout
-    set times [need $record time]
-    set edges [rising_edges $times [need $record hs]]
+    set times [dict get $record time]
+    set edges [rises $record hs]
     if {[llength $edges] < $periods + 1} {
         fail "only [llength $edges] pulses, [expr {$periods + 1}] needed for $periods periods"
     }
@@ -121,11 +327,18 @@ proc measure_steady {record periods} {
     set mean_period [expr {($stop - $start) / $periods}]
     set spread [expr {[tcl::mathfunc::max {*}$lengths] - [tcl::mathfunc::min {*}$lengths]}]
 
-    lassign [window_stats $times [need $record vout] $start $stop] vout_mean vout_high vout_low
-    lassign [window_stats $times [need $record il] $start $stop] il_mean il_high il_low
-    lassign [window_stats $times [need $record pin] $start $stop] pin_mean
-    lassign [window_stats $times [need $record pout] $start $stop] pout_mean
+    lassign [window_stats $times [column $record vout] $start $stop] vout_mean vout_high vout_low
+    lassign [window_stats $times [column $record pin] $start $stop] pin_mean
+    lassign [window_stats $times [column $record pout] $start $stop] pout_mean
     if {$pin_mean <= 0} {fail "input power $pin_mean is not positive"}
+
+    # lowest coil current from the load switching on to the end
+    if {[dict get $record initial load]} {
+        set applied [lindex $times 0]
+    } else {
+        set applied [first_after [rises $record load] -Inf "the load is never applied"]
+    }
+    lassign [window_stats $times [column $record il] $applied [lindex $times end]] il_mean il_high il_low
 
     figure vout_error_pct [expr {abs($vout_mean - $nominal_vout) / $nominal_vout * 100}]
     figure vout_mean_v $vout_mean
@@ -137,14 +350,12 @@ proc measure_steady {record periods} {
 }
 
 proc measure_wake {record} {
-    set times [need $record time]
-    set vout [need $record vout]
-    set en_edges [rising_edges $times [need $record en]]
-    if {[llength $en_edges] == 0} {fail "EN never rises"}
-    set start [lindex $en_edges 0]
+    set times [dict get $record time]
+    set vout [column $record vout]
+    set start [first_after [rises $record en] -Inf "EN never rises"]
 
     # final value over the last two whole periods
-    set edges [rising_edges $times [need $record hs]]
+    set edges [rises $record hs]
     if {[llength $edges] < 3} {fail "fewer than three pulses after wake-up"}
     lassign [window_stats $times $vout [lindex $edges end-2] [lindex $edges end]] final
 
@@ -154,7 +365,7 @@ proc measure_wake {record} {
     }
     if {$settled >= [lindex $edges end-2]} {fail "Vout has not settled within 2% before the last two periods"}
     lassign [window_stats $times $vout $start [lindex $times end]] mean vout_peak
-    lassign [window_stats $times [need $record il] $start [lindex $times end]] mean il_peak
+    lassign [window_stats $times [column $record il] $start [lindex $times end]] mean il_peak
 
     figure wake_time_us [expr {($settled - $start) * 1e6}]
     figure vout_final_v $final
@@ -163,30 +374,26 @@ proc measure_wake {record} {
 }
 
 proc measure_noload {record} {
-    set times [need $record time]
-    set good [rising_edges $times [need $record pgood]]
-    if {[llength $good] == 0} {fail "PGOOD never rises"}
-    set start [expr {[lindex $good 0] + 1e-6}]
+    set times [dict get $record time]
+    set good [first_after [rises $record pgood] -Inf "PGOOD never rises"]
+    set start [expr {$good + 1e-6}]
     set stop [lindex $times end]
     if {$stop - $start < 2e-6} {fail "the window after PGOOD is shorter than 2 us"}
-    foreach edge [rising_edges $times [need $record hs]] {
+    foreach edge [rises $record hs] {
         if {$edge > $start} {fail "a pulse at [expr {$edge * 1e6}] us falls in the window"}
     }
-    lassign [window_stats $times [need $record iin] $start $stop] iin
+    lassign [window_stats $times [column $record iin] $start $stop] iin
     figure iin_ua [expr {$iin * 1e6}]
 }
 
 proc measure_step {record} {
     global nominal_vout
-    set times [need $record time]
-    set vout [need $record vout]
-    set steps [rising_edges $times [need $record step]]
-    if {[llength $steps] == 0} {fail "the load never steps"}
-    set step [lindex $steps 0]
-    set edges [rising_edges $times [need $record hs]]
+    set times [dict get $record time]
+    set vout [column $record vout]
+    set step [first_after [rises $record step] -Inf "the load never steps"]
     set before {}
     set after {}
-    foreach edge $edges {
+    foreach edge [rises $record hs] {
         if {$edge < $step} {lappend before $edge} else {lappend after $edge}
     }
     if {[llength $before] < 3 || [llength $after] < 3} {fail "too few pulses around the step"}
@@ -206,15 +413,31 @@ proc measure_step {record} {
 lassign $argv mode path periods
 switch -- $mode {
     steady {
-        set record [read_record $path]
-        if {$periods eq "" && [dict exists $record periods]} {
-            set periods [expr {int([lindex [dict get $record periods] 0])}]
+        set record [read_record $path {vout il pin pout} [concat $state_columns hs load]]
+        if {$periods eq "" && [dict exists $record first periods]} {
+            set periods [expr {int([dict get $record first periods])}]
         }
         if {![string is integer -strict $periods] || $periods < 1} {fail "steady needs a period count"}
         measure_steady $record $periods
     }
-    wake   {measure_wake [read_record $path]}
-    noload {measure_noload [read_record $path]}
-    step   {measure_step [read_record $path]}
-    default {fail "usage: converter.tcl steady|wake|noload|step FILE \[PERIODS\]"}
+    wake {
+        set record [read_record $path {vout il} [concat $state_columns $sequence_columns hs]]
+        measure_wake $record
+        measure_sequence $record 0
+    }
+    noload {
+        set record [read_record $path iin [concat $state_columns $sequence_columns hs]]
+        measure_noload $record
+        measure_sequence $record 0
+    }
+    step {
+        set record [read_record $path vout [concat $state_columns hs step]]
+        measure_step $record
+    }
+    shutdown {
+        set record [read_record $path {} [concat $state_columns $sequence_columns]]
+        measure_sequence $record 1
+    }
+    default {fail "usage: converter.tcl steady|wake|noload|step|shutdown FILE \[PERIODS\]"}
 }
+measure_state $record

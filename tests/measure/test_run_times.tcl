@@ -1,0 +1,63 @@
+#!/usr/bin/env tclsh
+# run_times.tcl against folders with known times
+
+set root [file normalize [file join [file dirname [info script]] .. ..]]
+set script [file join $root benches run_times.tcl]
+set work [file join $root build tests run_times]
+file delete -force $work
+file mkdir $work
+
+set passed 0
+set failed 0
+
+proc check {name condition} {
+    global passed failed
+    if {[uplevel 1 [list expr $condition]]} {
+        incr passed
+        puts "pass  $name"
+    } else {
+        incr failed
+        puts "FAIL  $name"
+    }
+}
+
+# make one run folder whose files end the given seconds after its deck
+proc make_run {folder seconds} {
+    file mkdir $folder
+    set start 1700000000
+    foreach {name offset} [list run.sp 0 run.log $seconds] {
+        set path [file join $folder $name]
+        close [open $path w]
+        file mtime $path [expr {$start + $offset}]
+    }
+}
+
+proc run {args} {
+    global script
+    set code [catch {exec tclsh $script {*}$args 2>@1} output]
+    return [list $code $output]
+}
+
+# two benches, runs of unequal length in both orders
+make_run [file join $work good wake tt_iload_10m] 1800
+make_run [file join $work good wake tt_iload_100m] 600
+make_run [file join $work good steady tt_iload_1m] 120
+make_run [file join $work good steady tt_iload_50m] 240
+lassign [run [file join $work good]] code output
+check "known folder runs" {$code == 0}
+check "wake longest 30 min" {[regexp -line {^wake\s+2\s+30\.0\s+40\.0$} $output]}
+check "steady longest 4 min" {[regexp -line {^steady\s+2\s+4\.0\s+6\.0$} $output]}
+
+# a run that left no deck, an empty bench and a missing folder fail
+make_run [file join $work nodeck steady tt_iload_1m] 60
+file delete [file join $work nodeck steady tt_iload_1m run.sp]
+lassign [run [file join $work nodeck]] code output
+check "run without deck fails" {$code != 0}
+file mkdir [file join $work empty wake]
+lassign [run [file join $work empty]] code output
+check "bench without runs fails" {$code != 0}
+lassign [run [file join $work missing]] code output
+check "missing folder fails" {$code != 0}
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
