@@ -194,9 +194,13 @@ foreach key $order {
 close $out
 
 # write the probe names
+# Each flip-flop is read at its slave latch, which equals Q, because a Q that
+# is a port takes the bench's name for it, and a deck that normalises that
+# net under the same name (pgood) would shadow the raw vector.
 set state {}
 foreach key $order {
-    lappend state "v([node_path [lindex [dict get $flops $key] 2]])"
+    lassign [dict get $flops $key] instance_name type
+    lappend state "v($prefix.$instance_name.[lindex $storage_nodes($type) 0])"
 }
 set out [open $probes_path.tmp w]
 puts $out "* sequencer probes, $generator"

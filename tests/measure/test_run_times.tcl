@@ -48,11 +48,21 @@ check "known folder runs" {$code == 0}
 check "wake longest 30 min" {[regexp -line {^wake\s+2\s+30\.0\s+40\.0$} $output]}
 check "steady longest 4 min" {[regexp -line {^steady\s+2\s+4\.0\s+6\.0$} $output]}
 
-# a run that left no deck, an empty bench and a missing folder fail
-make_run [file join $work nodeck steady tt_iload_1m] 60
-file delete [file join $work nodeck steady tt_iload_1m run.sp]
-lassign [run [file join $work nodeck]] code output
-check "run without deck fails" {$code != 0}
+# a command run times from its own files
+set folder [file join $work good logic tt]
+file mkdir $folder
+foreach {name offset} {command.tcl 0 command.log 90} {
+    set path [file join $folder $name]
+    close [open $path w]
+    file mtime $path [expr {1700000000 + $offset}]
+}
+lassign [run [file join $work good]] code output
+check "command run 1.5 min" {$code == 0 && [regexp -line {^logic\s+1\s+1\.5\s+1\.5$} $output]}
+
+# an empty run, an empty bench and a missing folder fail
+file mkdir [file join $work norun steady tt_iload_1m]
+lassign [run [file join $work norun]] code output
+check "run without files fails" {$code != 0}
 file mkdir [file join $work empty wake]
 lassign [run [file join $work empty]] code output
 check "bench without runs fails" {$code != 0}

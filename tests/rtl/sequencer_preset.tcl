@@ -177,7 +177,7 @@ set levels [preset_levels [file join $synth sequencer_run.ic]]
 # write one deck with a given preset
 proc write_deck {name preset folder} {
     global env model_files kit_cells synth root chip_header sequencer_line chip_line
-    global chip_ports request vdd stop_time
+    global chip_ports request vdd stop_time levels
     set out [open [file join $folder $name.sp] w]
     puts $out "* sequencer held in RUN by its preset"
     puts $out ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.param corner_factor=1"
@@ -207,8 +207,10 @@ proc write_deck {name preset folder} {
     puts $out ".include $preset"
     puts $out ".include [file join $synth sequencer_probes.spice]"
     puts $out ".tran 5n $stop_time 0 20n"
-    puts $out ".control\nset num_threads=1\nsave \$seq_state \$seq_clock\nrun"
-    puts $out "set wr_singlescale\nset wr_vecnames\nwrdata $name.dat \$seq_state \$seq_clock\n.endc\n.end"
+    set outputs {}
+    foreach node [dict keys $levels] {lappend outputs "v($node)"}
+    puts $out ".control\nset num_threads=1\nsave \$seq_state \$seq_clock [join $outputs]\nrun"
+    puts $out "set wr_singlescale\nset wr_vecnames\nwrdata $name.dat \$seq_state \$seq_clock [join $outputs]\n.endc\n.end"
     close $out
 }
 

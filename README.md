@@ -5,9 +5,10 @@ turns a 1.62 to 1.98 V supply into 1.2 V at 0 to 100 mA with an off-chip 2.2 uH 
 1 uF ceramic capacitor. A hysteretic comparator watches the divided output, with a ramp that
 follows the coil current injected from the switch node. Each request starts one on-pulse, and a
 pulse generator ends it when the charge sensed through a sense-FET of the power PMOS reaches
-about 20 nC, so every pulse delivers a bounded charge. The low side conducts until a zero-cross
-comparator finds the coil current near zero (DCM) or the next request arrives (CCM). A
-synthesised sequencer brings the blocks up in order from a 16 MHz clock and reports power good.
+about 20 nC, so every pulse delivers a bounded charge. Only that charge trip arms the low side,
+which conducts until a zero-cross comparator finds the coil current near zero (DCM) or the next
+request arrives (CCM). A synthesised sequencer brings the blocks up in order from a 16 MHz clock
+and reports power good.
 
 ## Block diagram
 
@@ -23,117 +24,96 @@ synthesised sequencer brings the blocks up in order from a 16 MHz clock and repo
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45. The
-CI run of commit 93afd9a (the present circuits and benches) finished with SIGNOFF FAIL: 23 of 37
-spec items passed; negative_current read 10.05 mA at ss_cold and 1 mA, loop_stability gave no
-value at ss_cold (Vout not back within 1 % before the end of the record), and the runs that lost
-the charge bound gave no value. Those losses are a simulator effect that is not removed yet (see
-"What the waveforms show").
-The columns name the run behind each figure:
+Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45 with
+KLU, `chgtol=1e-16` and gear integration, and comes from one run: `.ci/run` of commit c356263 in
+a clean clone, whose `signoff run` took 73 minutes on eight cores. Its verdict was SIGNOFF FAIL,
+because four of the project's own rows below were not yet on the open list; they are now, and the
+probe fix that followed changes no circuit or trajectory. "open" means that the row is listed in
+`signoff/pending` with its reason.
 
-- **e499441**: `signoff run` of commit e499441 in a clean clone, the 7 `steady` runs that
-  finished (tt at 1 mA in two mismatch samples, 10 and 50 mA; ss_cold at 10 and 50 mA; ff_hot
-  at 50 mA).
-- **af27230**: `signoff run` of commit af27230 (same circuits, bench clock without a cycle
-  count), the 13 `steady` runs that finished before it was stopped.
-- **block**: `signoff sim` of each block bench at tt, ss_cold and ff_hot on the present
-  schematics.
-- **sim**: `signoff sim` of one converter bench at one corner on the present schematics.
+| Row | Figure | Limit | Worst (corner, load) | Status |
+|---|---|---|---|---|
+| function_typical | steady.vout_error_pct, 10 and 50 mA, tt | 3 % | 1.46 % (tt, 10 mA) | met |
+| function_corners | steady.vout_error_pct, 10 and 50 mA | 3 % | 2.51 % (ff_hot, 50 mA) | met |
+| vout_accuracy | steady.vout_error_pct, 1, 50, 100 mA, 3 mismatch samples | 3 % | 3.03 % (ff_hot, 50 mA, sample 3); no value at ff_hot 1 mA sample 1 | open |
+| ripple_100ma | steady.ripple_mv, 100 mA | 15 mVpp | 14.2 mVpp (ff_hot) | met |
+| periodic_switching | steady.period_var_pct, 10, 50, 100 mA | 10 % | 108 % (tt, 10 mA) | open |
+| negative_current | steady.il_neg_ma, 1 mA | 10 mA | 1.81 mA (ss_cold) | met |
+| wake_peak_current | wake.il_peak_ma, 10 and 100 mA | 400 mA | no value: the runs pass their 40 minutes | open |
+| wake_time | wake.wake_time_us, 10 mA | 25 us | no value: the runs pass their 40 minutes | open |
+| wake_overshoot | wake.vout_peak_v, 10 mA | 1.26 V | no value: the runs pass their 40 minutes | open |
+| efficiency_50ma | steady.efficiency_pct, 50 mA | at least 80 % | 88.4 % (ss_cold) | met |
+| shutdown_current | shutdown.iin_ua, ff_hot | 5 uA | 0.40 uA | met |
+| noload_current | noload.iin_ua, tt | 150 uA | 48.7 uA | met |
+| load_step_undershoot | step.undershoot_mv | 40 mV (stretch) | 35.6 mV (ss_cold) | met |
+| efficiency_50ma_stretch | steady.efficiency_pct, 50 mA, tt | 90 % (stretch) | 93.9 % | met |
+| loop_stability | step.recovery_us | 10 us | 2.86 us (ff_hot) | met |
+| bias_startup | bias.start_us | 2 us | 0.071 us (ss_cold) | met |
+| model_agreement | model.fsw_error_pct | 15 % | no model yet | open |
+| logic_bench | logic.failures | 0 | no bench yet | open |
+| logic_reset | logic.unknown_outputs | 0 | 0 | met |
+| flow_slack_slow, flow_slack_fast, flow_violations | flow | 0 ns, 0 | no flow script yet | open |
 
-A row marked "open" is listed in `signoff/pending` with its reason; "not run" means that its
-bench exists and CI runs it, but no run of the present circuits has finished.
+The efficiency figures depend on the integration method by about 6 points
+(doc/failures/converter-integration-method.md), so read them as estimates.
 
-| Row | Figure | Limit | Worst seen | Run | Status |
-|---|---|---|---|---|---|
-| function_typical | steady.vout_error_pct, 10 and 50 mA, tt | 3 % | no value at 10 mA (pulses stopped after a latch changed state without a clock); 1.41 % at 50 mA | e499441 | not pending: run without KLU in CI |
-| function_typical | | | 1.51 % (10 mA), 1.54 % (50 mA) | af27230 | met in that run |
-| function_corners | steady.vout_error_pct, 10 and 50 mA | 3 % | no value at ss_cold 10 mA (pulses stopped); 2.68 % (ff_hot, 50 mA) | e499441 | open |
-| vout_accuracy | steady.vout_error_pct, 1, 50, 100 mA, 3 mismatch samples | 3 % | no value at tt 50 mA sample 1 (pulses stopped) | af27230 | open |
-| ripple_100ma | steady.ripple_mv, 100 mA | 15 mVpp | | | not run |
-| periodic_switching | steady.period_var_pct, 10, 50, 100 mA | 10 % | 172 % (tt, 50 mA, lost charge bound); 22.8 % (ss_cold, 50 mA) | e499441 | open |
-| negative_current | steady.il_neg_ma, 1 mA | 10 mA | 4.71 mA (tt, sample 1) | e499441 | met at tt |
-| negative_current | | | 10.05 mA (ss_cold; in a rerun of that deck a pulse began with the low side while REQ was low) | CI of 93afd9a | open |
-| efficiency_50ma | steady.efficiency_pct, 50 mA | at least 80 % | 88.4 % (ss_cold) | e499441 | met where run |
-| efficiency_50ma_stretch | steady.efficiency_pct, 50 mA, tt | 90 % (stretch) | 90.8 % | e499441, CI of 93afd9a | printed |
-| wake_peak_current | wake.il_peak_ma, 10 and 100 mA | 400 mA | no value at ss_cold 10 mA (pulses stopped at 30 us) | sim | open |
-| wake_time | wake.wake_time_us, 10 mA | 25 us | no value at ss_cold 10 mA; Vout within 2 % near 20 us before the pulses stopped | sim | open |
-| wake_overshoot | wake.vout_peak_v, 10 mA | 1.26 V | no value at ss_cold 10 mA (pulses stopped at 30 us) | sim | open |
-| shutdown_current | shutdown.iin_ua, ff_hot | 5 uA | 0.41 uA | sim | met |
-| noload_current | noload.iin_ua, tt | 150 uA | 48.7 uA | sim | met |
-| loop_stability | step.recovery_us | 10 us | 1.41 us (tt) | sim | met at tt |
-| loop_stability | | | no value at ss_cold (not back within 1 % before the record ended) | CI of 93afd9a | see pending |
-| load_step_undershoot | step.undershoot_mv | 40 mV (stretch) | 30.8 mV (tt) | sim | printed |
-| bias_startup | bias.start_us | 2 us | 0.070 us (ss_cold) | block | met |
-| model_agreement | model.fsw_error_pct | 15 % | | | open, no model yet |
-| logic_reset | logic.unknown_outputs | 0 | 0 | CI of commit 68446c5 | met |
-| logic_bench | logic.failures | 0 | | | open, no model bench yet |
-| flow_slack_slow, flow_slack_fast, flow_violations | flow | 0 ns, 0 | | | open, no flow script yet |
-
-Block budgets of the plan, from the block benches on the present schematics (run "block"):
+Rows of the project's own, from the same run:
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| pmos_resistance | 0.8 ohm | 0.697 ohm (ss_cold) | met |
-| pmos_leakage | 2 uA | 0.0097 uA (ff_hot) | met |
-| nmos_resistance | 0.4 ohm | 0.364 ohm (ss_cold) | met |
+| steady_state_changes | 0 | 1 (tt, 100 mA) | open |
+| steady_state_changes_mismatch | 0 | 6 (tt, 100 mA, sample 1) | open |
+| steady_ls_unarmed | 0 | 0 | met |
+| steady_ls_unarmed_mismatch | 0 | 1 (ss_cold, 100 mA, sample 1) | open |
+| step_state_changes, step_ls_unarmed | 0 | 0 | met |
+| noload_state_changes, noload_ls_unarmed | 0 | 0 | met |
+| noload step lengths against the RTL (3, 32, 4, 2, 64 cycles), noload_pgood_end | 0, at least 1 | 0, 1 | met |
+| shutdown step lengths against the RTL (also 3 and 8 cycles of parking), shutdown_pgood_end | 0, at most 0 | 0, 0 | met |
+| shutdown_state_changes | 0 | 6 in that run, all on the PGOOD column, which the deck had overwritten with its normalised copy; the probes now read each flip-flop's latch node | see below |
+| shutdown_ls_unarmed | 0 | 0 | met |
+| wake counts and step lengths | 0 | no value: the runs pass their 40 minutes | open |
+| pulse_gen_ls_unarmed | 0 | 0 at every corner | met |
+| pulse_gen_cases | 0 | 10 (ff_hot) | open |
+| pmos_resistance, nmos_resistance | 0.8, 0.4 ohm | 0.697, 0.364 ohm (ss_cold) | met |
+| pmos_leakage, driver_parked_leakage | 2, 0.5 uA | 0.0097, 0.0048 uA (ff_hot) | met |
 | dead_time_rise, dead_time_fall | 1 to 5 ns | 1.49 to 3.62 ns | met |
-| driver_parked_leakage | 0.5 uA | 0.0048 uA (ff_hot) | met |
-| injection_ramp | 30 mV at tt | 26.8 mV | met |
-| injection_return | 20 % | 18.5 % (tt) | met |
-| midpoint_time_constant | 1 to 3 us | 1.14 to 1.76 us | met |
-| comparator_hysteresis | 1 to 3 mV | 2.00 to 2.48 mV | met |
-| comparator_delay | 10 ns | 9.9 ns (ss_cold) | met |
-| comparator_current | 60 uA | 57.1 uA (ff_hot) | met |
-| zero_cross_trip | 15 to 25 mA | 19.5 to 24.2 mA | met |
-| zero_cross_delay | 20 ns | 19.0 ns (ss_cold) | met |
-| valley_run | 150 to 250 mA | 161 to 180 mA | met |
-| valley_soft | 60 to 100 mA | 71.4 to 81.5 mA | met |
-| pulse_charge | 17 to 23 nC | 18.6 to 21.4 nC | met |
-
-The power switch, dead time, bias and pulse charge rows come from block runs of commit 7994b8c;
-those blocks have not changed since.
+| injection_ramp, injection_return, midpoint_time_constant | 30 mV, 20 %, 1 to 3 us | 26.8 mV, 18.5 %, 1.14 to 1.76 us | met |
+| comparator_hysteresis, comparator_delay, comparator_current | 1 to 3 mV, 10 ns, 60 uA | 2.00 to 2.49 mV, 9.5 ns, 57.1 uA | met |
+| zero_cross_trip, zero_cross_delay | 15 to 25 mA, 20 ns | 19.5 to 24.2 mA, 19.1 ns | met |
+| valley_run, valley_soft | 150 to 250, 60 to 100 mA | 161 to 180, 71 to 81 mA | met |
+| pulse_charge | 17 to 23 nC | 18.6 to 21.5 nC | met |
 
 ## What the waveforms show
 
-Two diagnostic `steady` runs of the present circuits at tt, outside signoff and with the
-sequencer, REQ, HS, LS, IDLE, GN, ZC, VL, SW and the coil current saved, were read once. At
-10 mA every one of 18 requests started exactly one high-side pulse of 386 to 405 ns with a coil
-peak near 100 mA, and the low side ended on ZC, so the converter ran in DCM with periods of 2.31
-to 2.70 us and Vout at 1.219 V over the last 3 us. At 100 mA all 21 requests gave single
-pulses of 193 to 213 ns in CCM, about every 290 ns, with Vout at 1.200 V. In both runs the
-sequencer gave BIAS_EN at 0.2505 us, CMP_EN 32 cycles later, DRV_EN 4 cycles after that, SOFT
-low at 2.938 us and PGOOD at 6.820 us.
+The preset `steady` records at tt (run "sim", gear integration) were read once, with the cycle
+state, the coil current and Vout saved. At 10 mA the converter ran in DCM: high-side pulses of
+up to 387 ns with the coil near 97 mA, each followed by a low side of 118 to 123 ns that ended on
+ZC with 27 to 29 mA left in the coil, about every 2.6 us, and Vout at 1.216 V over the last 3 us.
+One request gave a 6 ns high-side pulse that ended without a charge trip and was followed by a
+full pulse 9 ns later, which alone sets the 108 % period spread of that run. At 50 mA four of 34
+high-side pulses ended after about 80 ns without a trip, again followed by a full pulse some
+85 ns later. No low side began without a trip and no flip-flop changed state in either record.
+The high-side pulse cut short without a trip is the open fault of design review L6.
 
-These records (45.5 us and 10.8 us) did not show the failure that several signoff runs of the
-present circuits did: the charge bound was lost, so pulses either grew to 1.5 us with the coil at
-290 mA and Vout at 1.41 V (tt, 50 mA), or stopped altogether (tt and ss_cold, 10 mA). Reruns with
-the sequencer's nodes saved found the cause (doc/failures/latch-state-flips.md): in a time
-step where the power stage switched, the sequencer's flip-flops changed state with no clock
-edge and no reset (RUN became an unused code and BIAS_EN fell), so the bias core switched off and
-the pulse generator lost its bias. No physical path does that. The same thing in the pulse
-generator's IDLE/ARMED latch starts a pulse with the low side while REQ is still low, which drove
-the coil to -8.7 to -11.45 mA at ss_cold and 1 mA. Neither the sparse solver, gear integration nor a 2 ns
-step ceiling stopped these changes in diagnostic runs, so the benches are unchanged and the
-rows they void stay pending. A first reading
-of the same traces had blamed a false ZC and the zero-cross comparator's bias; that reading was
-wrong, as the note on the lost charge bound now says.
-
-The last 4 us of the af27230 records at tt, 10 and 50 mA, where both regulated, are plotted in
-`doc/steady_10ma_tt.png` and `doc/steady_50ma_tt.png` (`make plots`).
+In the preset `step` run at tt with trapezoidal integration a low-side pulse ended after 12.7 ns
+with 116 mA in the coil, and in the next time step the sequencer's flip-flops changed state
+without a clock, which switched the bias off. Gear integration kept the state in that deck
+(doc/failures/latch-state-flips.md), and gear and trapezoidal integration disagree on the
+efficiency by about 6 points (doc/failures/converter-integration-method.md).
 
 ## Simulation time
 
-A converter run is long because the sequencer's 1,300 kit transistors are evaluated at every time
-point and each edge of the 16 MHz clock costs about 40 points. The bench clock has 0.2 ns edges,
-is cut off 1.6 us after PGOOD, and its source gives a set number of periods (10 us in `steady`
-and `step`), because the edges of a running source stay time-step breakpoints even behind an open
-switch: without the count, the idle stretches of a 1 mA record took about 480 time points a
-microsecond and a run 23 minutes. A diagnostic `steady` run at tt, 10 mA, of 45.5 us
-took 738 s of analysis on one core (with an intermediate divider); 50 us at tt and 10 mA took
-577 s in a later diagnostic run. The full `signoff run` has
-about 55 converter runs. The CI run of commit 93afd9a took 102 minutes on eight cores, with
-the wake-up at tt and 100 mA stopped at its 40-minute time-out; the wake and step benches are now
-listed first, so that their long runs start first.
+Every bench runs with `chgtol=1e-16` and gear integration, so that kit latches keep their state.
+That bound makes each edge of the 16 MHz clock cost about 240 time points in the whole
+converter, about 120 s of one core a clocked microsecond, whether or not a flip-flop switches,
+because the clock edge excites the bond wires and decoupling of the logic supply. `steady` and
+`step` therefore start at regulation with the sequencer preset in RUN (`benches/preset_run.spice`
+and the preset that the synthesis step writes from the RTL) and CLK held low. A preset `steady`
+run at tt took about 5 minutes of one core at 10 mA (66 us) and 4 minutes at 50 mA (16 us).
+`wake`, `noload` and `shutdown` run the clock, and their records need 11 to 40 us of it: `noload`
+and `shutdown` took over 30 minutes alone, and the `wake` records do not finish within their 40
+minutes (doc/failures/sequencer-wake-cpu.md). `.ci/run` prints the longest and the total run time
+of each bench.
 
 ## Pinout
 
@@ -165,8 +145,8 @@ figures:
 make typical
 ```
 
-Run the project's own tests (sequencer RTL and gate netlist in Icarus, measurement script on
-records with known answers):
+Run the project's own tests (sequencer RTL and gate netlist in Icarus, the sequencer held in RUN
+by its preset as kit transistors in ngspice, measurement scripts on records with known answers):
 
 ```
 make test
@@ -182,8 +162,8 @@ failed is listed in `signoff/pending`, and `SIGNOFF FAIL` means that something f
 |---|---|
 | `xschem/` | leaf cells as xschem schematics, one block a file |
 | `spice/` | the top cell `ourpulsebuck`, hand-written SPICE |
-| `rtl/`, `synth/` | sequencer SystemVerilog, Yosys script and the SPICE writer for kit cells |
-| `benches/` | converter benches, board model, measurement script; `benches/blocks/` has the block benches |
+| `rtl/`, `synth/` | sequencer SystemVerilog, Yosys script, the SPICE writer for kit cells and the writer of the RUN preset and probe list |
+| `benches/` | converter benches, board model, RUN preset, measurement script and run-time report; `benches/blocks/` has the block benches |
 | `signoff/` | sign-off configuration, the locked limits and the list of open items |
 | `tests/` | sequencer tests and measurement tests |
 | `doc/` | design review, power switch choice, design failures |

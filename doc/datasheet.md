@@ -3,10 +3,10 @@
 ourpulsebuck is a synchronous buck converter macro for SKY130 that regulates 1.2 V from a 1.62 to
 1.98 V supply at 0 to 100 mA. Its on-pulse ends when the charge sensed through one unit of the
 power PMOS reaches about 20 nC, so each pulse delivers a bounded charge. Every figure on this page
-comes from schematic simulation in ngspice 45; nothing is drawn or extracted yet, and the model is
-not built yet. The converter figures come from the `steady` runs that finished in the stopped
-`signoff run` of commit e499441 (clean clone), and the block figures from `signoff sim` of the
-block benches on the same schematics.
+comes from schematic simulation in ngspice 45 (KLU, chgtol=1e-16, gear integration); nothing is
+drawn or extracted yet, and the model is not built yet. The figures come from `.ci/run` of commit
+c356263 in a clean clone, whose converter benches start in regulation with the sequencer preset
+in RUN.
 
 ## Operating conditions
 
@@ -24,32 +24,38 @@ block benches on the same schematics.
 
 | Parameter | Condition | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Vout error | 50 mA | 1.41 % | 0.59 % | 2.68 % |
-| Efficiency | 50 mA | 90.8 % | 88.4 % | 89.8 % |
-| Switching frequency | 50 mA | 1.78 MHz | 1.96 MHz | 1.98 MHz |
-| Output ripple | 50 mA | 32.6 mVpp (see below) | 11.4 mVpp | 25.5 mVpp |
-| Vout error | 1 mA, mismatch samples 1 and 2 | 0.54 %, 0.27 % | not run | not run |
-| Pulse charge Q_P | one high-side pulse | 20.1 nC | 21.4 nC | 18.6 nC |
+| Vout | 1 mA | 1.212 V | 1.212 V | 1.211 V |
+| Vout | 10 mA | 1.218 V | 1.217 V | 1.216 V |
+| Vout | 50 mA | 1.218 V | 1.210 V | 1.230 V |
+| Vout | 100 mA | 1.204 V | 1.197 V | 1.218 V |
+| Efficiency (estimate, see below) | 50 mA | 93.9 % | 88.4 % | 90.4 % |
+| Switching frequency | 50 mA | 1.95 MHz | 2.07 MHz | 2.09 MHz |
+| Output ripple | 100 mA | 6.5 mVpp | 6.0 mVpp | 14.2 mVpp |
+| Period spread over 20 periods | 50 mA | 6.0 % | 25.2 % | 11.2 % |
+| Negative coil current | 1 mA | 1.19 mA | 1.81 mA | 0.53 mA |
+| Load step 10 to 100 mA, undershoot | 100 ns edge | 27.8 mV | 35.6 mV | 23.4 mV |
+| Load step, back within 1 % | | 1.82 us | 1.36 us | 2.86 us |
+| Input current, EN high, no load | | 48.7 uA | | |
+| Input current, EN low | 1.98 V | | | 0.40 uA |
+| Pulse charge Q_P | one high-side pulse | 20.2 nC | 21.5 nC | 18.6 nC |
 | Power PMOS resistance | 14 mm, L 0.35 um | 0.54 ohm | 0.70 ohm | 0.47 ohm |
 | Power NMOS resistance | 2.8 mm, L 0.15 um | 0.33 ohm | 0.36 ohm | 0.36 ohm |
-| Dead time, GN off to GP on | | 2.09 ns | 3.62 ns | 1.49 ns |
-| Comparator delay | 5 mV overdrive | 7.9 ns | 9.9 ns | 5.9 ns |
-| Comparator hysteresis | | 2.10 mV | 2.00 mV | 2.48 mV |
-| ZC trip on the DCM slope | 0.545 mA/ns | 22.5 mA | 19.5 mA | 24.2 mA |
-| Valley limit, SOFT high / low | | 78.2 / 174 mA | 71.4 / 161 mA | 81.5 / 180 mA |
-| Midpoint time constant | divider | 1.43 us | 1.76 us | 1.14 us |
-| Bias start-up | BIAS_EN to 90 % | 0.045 us | 0.070 us | 0.033 us |
+| Comparator delay | 5 mV overdrive | | 9.5 ns | |
+| Comparator hysteresis | | | 2.00 mV | 2.49 mV |
+| ZC trip on the DCM slope | 0.545 mA/ns | | 19.5 mA | 24.2 mA |
+| Valley limit, SOFT high / low | | | 71.4 / 161 mA | 81.5 / 180 mA |
+| Bias start-up | BIAS_EN to 90 % | | 0.071 us | 0.033 us |
 
-The 10 mA runs of that signoff run at tt and ss_cold gave no figures: the converter stopped
-pulsing after several microseconds. At tt and 50 mA the last two pulses outran the charge bound
-(1.5 us, 290 mA), which set the ripple and period figures of that run. Both came from flip-flops
-that changed state without a clock in the simulation (`doc/failures/latch-state-flips.md`), which
-is not removed yet; the rows stay in `signoff/pending`.
+Blank cells were not read out for this page; the run printed them. The efficiency moves by about 6 points between trapezoidal and
+gear integration (doc/failures/converter-integration-method.md), so it is an estimate. The
+period spread misses its 10 % limit at several loads and corners, and the wake-up figures are
+not measured yet because the clocked wake-up records run past their time limit; both are open
+items in `signoff/pending`.
 
 ![steady state at 10 mA, tt](steady_10ma_tt.png)
 
 ![steady state at 50 mA, tt](steady_50ma_tt.png)
 
 The plots are made by `doc/plots/steady_waveforms.py` (`make plots RUN=...`) from the `steady`
-records of the stopped `signoff run` of commit af27230, whose circuits are those above; in that
-run both records regulated (1.51 % and 1.54 % error).
+records of the stopped `signoff run` of commit af27230, before the present cycle logic and
+simulator options, and are not redrawn from the present circuits yet.

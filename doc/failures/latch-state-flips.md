@@ -23,13 +23,24 @@ land on the other side. With `chgtol=1e-16` the bound follows each node's own ch
 
 ## Fix
 
-Every bench runs with `.option chgtol=1e-16` (with KLU), set once in the [spice] options of
-`signoff/ourpulsebuck.toml`. Reruns of the landed tt 10 mA (69.5 us), tt 50 mA (19.1 us) and
-ss_cold 1 mA (96.5 us) `steady` decks with chgtol=1e-16 kept the sequencer state that was saved
-(the three state bits, BIAS_EN, PGOOD and the first REQ synchroniser); with chgtol=1e-15 the
-ss_cold 1 mA deck did not. Smaller trtol, gear integration, the sparse solver instead of KLU and
-a 2 ns step ceiling did not remove the changes at the default chgtol, and looser abstol or
-chgtol made them worse.
+Every bench runs with `.option chgtol=1e-16 method=gear` (with KLU), set once in the [spice]
+options of `signoff/ourpulsebuck.toml`. Reruns of the landed tt 10 mA (69.5 us), tt 50 mA
+(19.1 us) and ss_cold 1 mA (96.5 us) `steady` decks with chgtol=1e-16 kept the sequencer state
+that was saved (the three state bits, BIAS_EN, PGOOD and the first REQ synchroniser); with
+chgtol=1e-15 the ss_cold 1 mA deck did not. Smaller trtol, gear integration, the sparse solver
+instead of KLU and a 2 ns step ceiling did not remove the changes at the default chgtol, and
+looser abstol or chgtol made them worse.
+
+chgtol=1e-16 with trapezoidal integration was not enough in the preset benches. In the `step`
+run at tt, a low-side pulse ended after 12.7 ns with 116 mA in the coil, and in the next accepted
+step (2.85 ns, ending at 15.8597 us) BIAS_EN fell to 16 mV, SOFT rose and seven count and
+synchroniser flip-flops changed state, with CLK and the gated clock at 0 V, AVDD at 1.799 V and
+AVSS at 0.000 V. A window rerun with every node saved showed it; the sequencer then lost its bias
+and Vout fell to 1.174 V. Trapezoidal integration also left node voltages alternating in sign from
+one time point to the next (0.1 mV on the gated clock). With gear integration the same deck kept
+its state and recovered from the load step in 1.82 us, and the tt 10 and 50 mA `steady` decks kept
+theirs. The first REQ synchroniser, whose D input followed every pulse while its clock was gated,
+is now masked while PGOOD is high, so no flip-flop input moves in RUN.
 
 The tighter bound costs time points at every clock edge (about 250 accepted points a 16 MHz cycle
 while the sequencer counts, 143 s of one core a microsecond of the whole converter at tt in a
