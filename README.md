@@ -27,7 +27,7 @@ and reports power good.
 Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45 with
 KLU, `chgtol=1e-16` and gear integration, and comes from one run: `.ci/run` of commit c356263 in
 a clean clone, whose `signoff run` took 73 minutes on eight cores. Its verdict was SIGNOFF FAIL,
-because four of the project's own rows below were not yet on the open list; they are now, and the
+because three of the project's own rows below were not yet on the open list, and the bench-time report stopped at the command bench, which has no deck; both are mended, and the
 probe fix that followed changes no circuit or trajectory. "open" means that the row is listed in
 `signoff/pending` with its reason.
 
