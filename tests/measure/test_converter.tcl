@@ -6,19 +6,7 @@ set script [file join $root benches measure converter.tcl]
 set work [file join $root build tests measure]
 file mkdir $work
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name"
-    }
-}
+source [file join [file dirname [info script]] check.tcl]
 
 # write a record from a list of column names and a list of rows
 proc write_record {name columns rows} {
@@ -546,5 +534,4 @@ check "time running backwards fails" {[fails [run steady [write_record backwards
 check "a missing file fails" {[fails [run steady [file join $work absent.dat] 4]]}
 check "an unknown mode fails" {[fails [run settle [file join $work steady.dat]]]}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

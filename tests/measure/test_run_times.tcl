@@ -7,19 +7,7 @@ set work [file join $root build tests run_times]
 file delete -force $work
 file mkdir $work
 
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-        puts "pass  $name"
-    } else {
-        incr failed
-        puts "FAIL  $name"
-    }
-}
+source [file join [file dirname [info script]] check.tcl]
 
 # make one run folder whose files end the given seconds after its deck
 proc make_run {folder seconds} {
@@ -69,5 +57,4 @@ check "bench without runs fails" {$code != 0}
 lassign [run [file join $work missing]] code output
 check "missing folder fails" {$code != 0}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
