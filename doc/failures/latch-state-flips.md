@@ -58,3 +58,13 @@ Every converter bench saves every flip-flop's Q, the gated clock and RST_N, and 
 counts the Q crossings with no gated clock edge in the 3 ns before them (`state_changes`), and the
 low-side pulses that no charge trip armed (`ls_unarmed`). Both are rows of the project's own
 configuration with limit 0 at every corner where the bench runs.
+
+## Status
+
+Not closed. In `.ci/run` of commit c356263 (gear, chgtol=1e-16) two `steady` runs at tt and
+100 mA still changed sequencer latches without a clock: in the nominal run req_sync_0 set at
+4.254 us in a 0.98 ns step, although its D input is held low in RUN, and in mismatch sample 1 six
+flip-flops and CMP_EN changed at 3.644 us in a 0.64 ns step, which disabled the comparator. These
+steps are short, so a step ceiling alone will not cure it. Neither window has been rerun with
+every node saved yet; that is the next step, with the supply, substrate-tied junctions on SW and
+the kit cells' internal nodes read point by point. The rows stay open in `signoff/pending`.
