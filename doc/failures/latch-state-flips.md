@@ -65,6 +65,14 @@ Not closed. In `.ci/run` of commit c356263 (gear, chgtol=1e-16) two `steady` run
 100 mA still changed sequencer latches without a clock: in the nominal run req_sync_0 set at
 4.254 us in a 0.98 ns step, although its D input is held low in RUN, and in mismatch sample 1 six
 flip-flops and CMP_EN changed at 3.644 us in a 0.64 ns step, which disabled the comparator. These
-steps are short, so a step ceiling alone will not cure it. Neither window has been rerun with
-every node saved yet; that is the next step, with the supply, substrate-tied junctions on SW and
-the kit cells' internal nodes read point by point. The rows stay open in `signoff/pending`.
+steps are short, so a step ceiling alone will not cure it.
+
+A window rerun of the nominal deck (4.240 to 4.262 us, every node saved) followed the same
+trajectory. In the accepted 0.98 ns step ending at 4.2538 us, the slave latch of req_sync_0
+(node a_1108_47#) went from 0.000 to 1.775 V and its complement from 1.799 V to 2 mV. Nothing
+around it moved in that step or the two before it: AVDD 1.799 V, AVSS 0.000 V, the gated clock
+0.000 V, the flip-flop's internal clock nodes at their rails, its master latch and D input
+steady (D is held low in RUN), REQ and CMP_EN high, and SW at 1.74 V in the middle of a
+high-side pulse. A held latch has no physical path to change state there, so the solver accepted
+a point on the latch's other stable solution. The sample-1 window has not been rerun yet. The
+rows stay open in `signoff/pending`.
