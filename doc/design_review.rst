@@ -131,7 +131,8 @@ run that shows the fix. No limit was eased for any of them.
        and BIAS_EN fell. ngspice held each charge against a chgtol of 1e-14 C, ten times the charge
        of a kit-cell node.
      - blocked every converter row
-     - ``chgtol=1e-16`` for every bench, and the synchroniser's D input held still in RUN.
+     - ``chgtol=1e-16`` and gear integration for every bench, and the synchroniser's D input held
+       still in RUN. Two tt 100 mA runs still lost latch states; open.
      - ``state_changes`` of every converter bench, a row at every corner where it runs
    * - L2
      - tt and ss_cold, ``steady``. ARMED followed IDLE, so a partial HS set armed the low side before

@@ -99,7 +99,11 @@ In the preset `step` run at tt with trapezoidal integration a low-side pulse end
 with 116 mA in the coil, and in the next time step the sequencer's flip-flops changed state
 without a clock, which switched the bias off. Gear integration kept the state in that deck
 (doc/failures/latch-state-flips.md), and gear and trapezoidal integration disagree on the
-efficiency by about 6 points (doc/failures/converter-integration-method.md).
+efficiency by about 6 points (doc/failures/converter-integration-method.md). Even with gear, two
+`steady` runs at tt and 100 mA changed sequencer latches without a clock. A window rerun of one
+with every node saved shows a held latch (req_sync_0) take its other state in a 0.98 ns step in
+which its inputs, its clock and both supplies stayed still, so the solver, not the circuit, moved
+it; that fault is not removed yet.
 
 ## Simulation time
 
