@@ -12,7 +12,7 @@
 .include $ROOT/spice/ourpulsebuck.spice
 .include $ROOT/benches/board.spice
 
-* 16 MHz clock, opened about 1.6 us after PGOOD rises however late that is
+* 16 MHz clock, cut off about 1.6 us after PGOOD rises, however late that is
 vclock clock_running 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
 eclock_stop clock_stop_drive 0 pgood 0 1
 rclock_stop clock_stop_drive clock_stop 2k
