@@ -32,6 +32,11 @@ set arm_edges 5
 # a flip-flop change later than this after a gated clock edge is unclocked
 set clock_window 3e-9
 
+# A change that a coarse time step carries together with its clock edge can
+# interpolate slightly ahead of the edge (0.11 ns at ff_hot), so a change
+# this close before an edge belongs to it.
+set clock_lead 0.5e-9
+
 # columns of the state counts and of the sequencer steps
 set flip_flop_prefix "v(xdut.xsequencer."
 set state_columns {gclk rst_n hs_set ls_set trip}
@@ -220,13 +225,15 @@ proc figure {name value} {
 # them while RST_N is high, and low-side sets without a charge trip during
 # the high-side pulse that came before them.
 proc measure_state {record} {
-    global clock_window
+    global clock_window clock_lead
     set clock [rises $record gclk]
     set changes 0
     foreach crossing [dict get $record flip_flop_crossings] {
         if {![level_at $record rst_n $crossing]} continue
         set edge [lsearch -sorted -real -bisect $clock $crossing]
         if {$edge >= 0 && $crossing - [lindex $clock $edge] <= $clock_window} continue
+        set next [lindex $clock [expr {$edge + 1}]]
+        if {$next ne "" && $next - $crossing <= $clock_lead} continue
         incr changes
     }
 

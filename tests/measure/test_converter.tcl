@@ -476,6 +476,7 @@ foreach {label strays expected} {
     "a change 2.5 ns after a clock edge" {[expr {$clocked + 2.5e-9}]} 0
     "a change 5 ns after a clock edge" {[expr {$clocked + 5e-9}]} 1
     "a change 2.5 ns before a clock edge" {[expr {$clocked - 2.5e-9}]} 1
+    "a change 0.2 ns before a clock edge, in its time step" {[expr {$clocked - 0.2e-9}]} 0
     "a change 2.5 ns after a falling clock edge" {[expr {$clocked + 32.5e-9}]} 1
     "a change while RST_N is low" {21.25e-9} 0
     "a glitch of 5 ns between clock edges" {[expr {$clocked + 10e-9}] [expr {$clocked + 15e-9}]} 2

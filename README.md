@@ -28,8 +28,9 @@ Every figure below is from the schematic (no layout is drawn yet), simulated in 
 KLU, `chgtol=1e-16` and gear integration, and comes from one run: `.ci/run` of commit c356263 in
 a clean clone, whose `signoff run` took 73 minutes on eight cores. Its verdict was SIGNOFF FAIL,
 because three of the project's own rows below were not yet on the open list, and the bench-time
-report stopped at the command bench, which has no deck. The rows are now open and the report is
-mended; the probe fix that followed changes no circuit or trajectory. "open" means that the row is listed in
+report stopped at the command bench, which has no deck. Two of the rows are now open, the third
+was a fault of the count, and the report is mended; the fixes that followed change no circuit or
+trajectory. "open" means that the row is listed in
 `signoff/pending` with its reason.
 
 | Row | Figure | Limit | Worst (corner, load) | Status |
@@ -70,7 +71,7 @@ Rows of the project's own, from the same run:
 | noload_state_changes, noload_ls_unarmed | 0 | 0 | met |
 | noload step lengths against the RTL (3, 32, 4, 2, 64 cycles), noload_pgood_end | 0, at least 1 | 0, 1 | met |
 | shutdown step lengths against the RTL (also 3 and 8 cycles of parking), shutdown_pgood_end | 0, at most 0 | 0, 0 | met |
-| shutdown_state_changes | 0 | 6 in that run, all on the PGOOD column, which the deck had overwritten with its normalised copy; the probes now read each flip-flop's latch node, and no rerun has finished yet | open |
+| shutdown_state_changes | 0 | 6 in that run, a fault of the record and the count (doc/failures/converter-record-faults.md); 0 in a `signoff sim` rerun of the ff_hot record with the mended probes and count | met in the rerun |
 | shutdown_ls_unarmed | 0 | 0 | met |
 | wake counts and step lengths | 0 | no value: the runs pass their 40 minutes | open |
 | pulse_gen_ls_unarmed | 0 | 0 at every corner | met |

@@ -2,15 +2,20 @@
 
 Both were found in `.ci/run` of commit c356263 and are faults of the benches, not of the circuit.
 
-## PGOOD read as a flip-flop after its normalised copy
+## Unclocked changes counted in the shutdown record
 
-The `shutdown` run at ff_hot counted six flip-flop changes without a clock edge, all on the PGOOD
-column. The probe list named the PGOOD flip-flop by its pin, `v(pgood)`, and the deck also did
-`let pgood = v(pgood) / avdd`. In ngspice that `let` replaces the vector that `v(pgood)` names, so
-the column held the normalised copy (0 to 1), and the measurement compared it with half the supply
-(0.99 V at ff_hot), which a level of 1.0 crosses on every small ripple. The probe list now reads
-every flip-flop at its slave-latch node inside the kit cell, which equals Q and carries no pin
-name that a deck can reuse.
+The `shutdown` run at ff_hot counted six flip-flop changes without a clock edge. In that run all
+six were on the PGOOD column. The probe list named the PGOOD flip-flop by its pin, `v(pgood)`, and
+the deck also did `let pgood = v(pgood) / avdd`. In ngspice that `let` replaces the vector that
+`v(pgood)` names, so the column held the normalised copy, which the count compared with half the
+supply (0.99 V at ff_hot). The probe list now reads every flip-flop at its slave-latch node inside
+the kit cell, which equals Q and carries no pin name that a deck can reuse.
+
+A `signoff sim` rerun of the ff_hot record with those probes still counted six, now on the count
+and state flip-flops at 2.2501 us, where BIAS ends. Each of them changed in the same time step as
+the gated clock edge that clocked it, and the linear interpolation inside that step put their
+crossings 0.11 ns ahead of the edge's. The count now takes a change up to 0.5 ns before a gated
+clock edge as that edge's, and reads 0 on the same record.
 
 ## A 1 mA mismatch sample that trips late
 
