@@ -7,8 +7,9 @@
 .include $ROOT/spice/ourpulsebuck.spice
 .include $ROOT/benches/board.spice
 
-* 16 MHz clock with 0.2 ns edges to the end of the record
-vclock clock_source 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
+* 16 MHz clock to the end of the record
+.include $ROOT/benches/clock.spice
+xclock clock_source clock16
 
 * run at regulation, then park and discharge the output on the board
 .ic v(vout)=1.2 v(vout_esr)=1.2 v(fb)=1.2

@@ -4,19 +4,21 @@
 .param t_en = 100n
 .param t_off = 1
 .param period_guess = {max(30n / iload, 250n)}
-* At 10 mA the record ends 1 us after the 25 us limit plus three periods. At
-* 100 mA the soft valley current barely outruns the load, so the first trip
-* comes later and the record runs to 40 us to reach regulation.
-.param t_stop = {iload > 20m ? 40u : 26u + 3 * period_guess}
+* The record ends 1 us after the 25 us limit plus three periods, at 10 mA and
+* at 100 mA alike (design review L10: the soft valley lies above full load).
+.param t_stop = {26u + 3 * period_guess}
 
 .include $ROOT/spice/ourpulsebuck.spice
 .include $ROOT/benches/board.spice
 
-* 16 MHz clock, cut off about 1.6 us after PGOOD rises, however late that is
-vclock clock_running 0 pulse(0 {vdd} 0 0.2n 0.2n 31.05n 62.5n)
+.include $ROOT/benches/clock.spice
+
+* 16 MHz clock, cut off about 0.3 us (five cycles) after PGOOD rises, however
+* late that is; the rest of the record regulates with CLK low
+xclock clock_running clock16
 eclock_stop clock_stop_drive 0 pgood 0 1
 rclock_stop clock_stop_drive clock_stop 2k
-cclock_stop clock_stop 0 1n
+cclock_stop clock_stop 0 200p
 sclock clock_running clock_source 0 clock_stop clock_switch
 .model clock_switch sw vt={-0.5 * vdd} vh={0.05 * vdd} ron=1 roff=1e9
 rclock_hold clock_source 0 1meg

@@ -79,7 +79,8 @@ run that shows the fix. No limit was eased for any of them.
      - ss_cold, 10 mA wake-up with soft valley and Q_P at their floors. The first trip comes 2.3 us
        before a 20 us time-out.
      - costs margin on wake-up time
-     - Time-out at 512 cycles (32 us), soft valley 60 to 100 mA, comparator settling 4 cycles.
+     - Time-out at 512 cycles (32 us), soft valley 60 to 100 mA (raised to 110 to 180 mA by L10),
+       comparator settling 4 cycles.
      - ``wake`` wake_time_us at ss_cold
    * - R11
      - ss_cold and ff_hot. The kit's PMOS gives about 1 ohm for 3500 um at ss_cold and leaks 5 to
@@ -162,7 +163,10 @@ run that shows the fix. No limit was eased for any of them.
    * - L6
      - tt, 50 mA. A pulse began 17 ns after the previous one ended, and periods spread 18 to 172%.
      - blocks periodic_switching
-     - Not mended yet (listed in ``signoff/pending``).
+     - Traced in window reruns at tt 10 and 50 mA with every node saved: the HS latch left its
+       state in one accepted step of 0.76 to 1.77 ns with its set and reset inputs at 0 V, the
+       solver fault of doc/failures/latch-state-flips.md, and was set again within 2 ns. The cycle
+       logic is unchanged; the row stays in ``signoff/pending`` until the flips are removed.
      - ``steady`` period_var_pct at 10, 50 and 100 mA
    * - L7
      - il_neg_ma came from the two measured periods only.
@@ -183,5 +187,7 @@ run that shows the fix. No limit was eased for any of them.
      - At 100 mA the soft valley level barely exceeds the load, so wake-up into full load takes about
        35 us.
      - risks a user's wake-up at full load, costs CI time
-     - Not mended yet (listed in ``signoff/pending``).
+     - The soft valley tap moved from 20 to 36 replica units: 137 to 154 mA at the three corners
+       (``zcd`` bench, schematic), above the full load and below the run level of 161 to 180 mA.
+       The own row valley_soft now asks 110 to 180 mA.
      - ``wake`` at 100 mA

@@ -260,7 +260,7 @@ C {devices/lab_pin.sym} 1340 820 0 0 {name=l109 sel=true lab=Z6}
 C {devices/lab_pin.sym} 1340 880 0 0 {name=l110 sel=true lab=SW}
 C {devices/lab_pin.sym} 1300 850 0 0 {name=l111 sel=true lab=AVDD}
 C {devices/lab_pin.sym} 1340 850 0 0 {name=l112 sel=true lab=AVSS}
-T {VL replica: 20 units with SOFT (60 to 100 mA), 42 units without (150 to 250 mA)} 0 1060 0 0 0.3 0.3 {}
+T {VL replica: 36 units with SOFT (110 to 180 mA, above the full load), 42 units without (150 to 250 mA)} 0 1060 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1150 0 0 {name=MRV0 W=7 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -418,11 +418,11 @@ C {sky130_fd_pr/nfet_01v8.sym} 0 1500 0 0 {name=MSS W=7 L=0.15 nf=1 mult=1 model
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 1470 0 0 {name=l177 sel=true lab=VT}
+C {devices/lab_pin.sym} 20 1470 0 0 {name=l177 sel=true lab=W16}
 C {devices/lab_pin.sym} 20 1530 0 0 {name=l178 sel=true lab=SW}
 C {devices/lab_pin.sym} -20 1500 0 0 {name=l179 sel=true lab=SOFT_ON}
 C {devices/lab_pin.sym} 20 1500 0 0 {name=l180 sel=true lab=AVSS}
-T {unit as SOFT selector} 50 1490 0 0 0.2 0.2 {}
+T {unit as SOFT selector, tapped after W15 so the soft valley exceeds the 100 mA load} 50 1490 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1700 0 0 {name=MRW0 W=7 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

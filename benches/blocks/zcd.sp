@@ -17,10 +17,10 @@ vgp gpd 0 pwl(0 {vdd} 903n {vdd} 904n 0 1003n 0 1004n {vdd})
 rgp gpd gp 10
 vgn gnd_drv 0 pwl(0 {vdd} 900n {vdd} 901n 0 1006n 0 1007n {vdd})
 rgn gnd_drv gn 10
-icoil sw 0 pwl(0 300m 300n 300m 869n -10m 880n -10m 890n 100m 1015n 100m 1030n 40m 1050n 40m 1600n 10m 1620n 10m 1670n 150m 1700n 150m 1975n 0 2200n 0)
+icoil sw 0 pwl(0 300m 300n 300m 869n -10m 880n -10m 890n 100m 1015n 100m 1030n 40m 1050n 40m 1600n 10m 1620n 10m 1670n 300m 1700n 300m 2250n 0 2500n 0)
 
 * control inputs
-ven end 0 pwl(0 0 50n 0 51n {vdd} 2000n {vdd} 2001n 0)
+ven end 0 pwl(0 0 50n 0 51n {vdd} 2300n {vdd} 2301n 0)
 ren end en 1k
 vsoft softd 0 pwl(0 0 1610n 0 1611n {vdd})
 rsoft softd soft 1k
@@ -29,7 +29,7 @@ xdut avdd 0 sw 0 en soft ibias zc vl zcd
 czc zc 0 10f
 cvl vl 0 10f
 
-.tran 0.2n 2200n
+.tran 0.2n 2500n
 .control
 set num_threads=1
 save v(sw) v(zc) v(vl) i(vavdd) v(avdd)
@@ -37,7 +37,7 @@ run
 let vh = v(avdd)[0] / 2
 let ion = mean(i(vavdd))
 meas tran iq avg i(vavdd) from=250n to=290n
-meas tran ioff avg i(vavdd) from=2150n to=2200n
+meas tran ioff avg i(vavdd) from=2450n to=2500n
 let iq_ua = -iq * 1e6
 let ioff_na = -ioff * 1e9
 
@@ -61,13 +61,13 @@ let zc_delay_ns = (t_zc - t_cross) * 1e9
 meas tran zc_glitch max v(zc) from=920n to=1040n
 
 
-* valley trip, soft level
-meas tran t_vlsoft when v(vl)=$&vh fall=1 from=1700n to=1975n
-let vl_trip_soft_ma = (0.15 - 0.545e6 * (t_vlsoft - 1700e-9)) * 1e3
+* valley trip, soft level: the same slope from 300 mA
+meas tran t_vlsoft when v(vl)=$&vh fall=1 from=1700n to=2250n
+let vl_trip_soft_ma = (0.3 - 0.545e6 * (t_vlsoft - 1700e-9)) * 1e3
 
 * outputs while disabled
-meas tran zc_off max v(zc) from=2100n to=2200n
-meas tran vl_off max v(vl) from=2100n to=2200n
+meas tran zc_off max v(zc) from=2400n to=2500n
+meas tran vl_off max v(vl) from=2400n to=2500n
 
 echo "zc_trip_ma = $&zc_trip_ma"
 echo "zc_static_ma = $&zc_static_ma"

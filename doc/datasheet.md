@@ -43,7 +43,7 @@ in RUN.
 | Comparator delay | 5 mV overdrive | | 9.5 ns | |
 | Comparator hysteresis | | | 2.00 mV | 2.49 mV |
 | ZC trip on the DCM slope | 0.545 mA/ns | | 19.5 mA | 24.2 mA |
-| Valley limit, SOFT high / low | | | 71.4 / 161 mA | 81.5 / 180 mA |
+| Valley limit, SOFT high / low | | 149 / 174 mA | 137 / 161 mA | 154 / 180 mA |
 | Bias start-up | BIAS_EN to 90 % | | 0.071 us | 0.033 us |
 
 Blank cells were not read out for this page; the run printed them. The efficiency moves by about 6 points between trapezoidal and

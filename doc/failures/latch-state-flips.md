@@ -76,3 +76,24 @@ steady (D is held low in RUN), REQ and CMP_EN high, and SW at 1.74 V in the midd
 high-side pulse. A held latch has no physical path to change state there, so the solver accepted
 a point on the latch's other stable solution. The sample-1 window has not been rerun yet. The
 rows stay open in `signoff/pending`.
+
+## The pulse generator's HS latch (design review L6)
+
+The short high-side pulses of L6 were read the same way. `signoff sim` of `steady` at tt (clock
+held low, sequencer preset in RUN, every bench option as above) gave at 10 mA one HS of 1.8 ns at
+61.846 us followed 1.7 ns later by a full pulse (period_var_pct 107.9), and at 50 mA three HS that
+ended after 79 to 84 ns, each followed within 0.8 ns by the rest of the pulse (5.99, 7.51 and
+10.07 us; period_var_pct 5.95). Window reruns of both decks with every node saved
+(61.80 to 61.90 us and 7.58 to 7.61 us) followed the same trajectories:
+
+| Run | Step | In the step |
+|---|---|---|
+| 10 mA | 61.8404 to 61.8464 us (5.75 ns) | REQ rose and HS set; S_HS back at 0 V at the end of the step |
+| 10 mA | 61.8464 to 61.8482 us (1.77 ns) | HS_I fell from 1.76 to 0.02 V and ARMED rose to 0.82 V, LS_I to 0.76 V, with R_HS, S_HS, the charge trip and S_ARM at 0 V at both ends |
+| 50 mA | 7.59412 to 7.59487 us (0.76 ns) | HS_I fell from 1.80 to 0.72 V and HS_QB rose from 0 to 0.93 V with R_HS and S_HS at 0 V at both ends, REQ and AVDD steady |
+
+In each case the latch's set and reset inputs stayed at 0 V through the step, so no physical path
+reset HS: the accepted point lies on the latch's other solution, as for the sequencer's
+req_sync_0 above. The latch then regenerated, HS_I and the IDLE gate let S_HS set HS again, and
+the coil saw one pulse with a 1 to 2 ns gap. The cycle logic is not changed for this; the
+period spread at 10 mA is an artefact of the solver until the latch flips are removed.

@@ -79,3 +79,32 @@ Open. The sequencer alone costs 33 to 53 s a clocked microsecond, set by the edg
 clock rather than by its counting logic. Even with that share at zero, the rest of the converter
 at the estimated 120 s a microsecond would need 70 to 85 s, or 27 to 33 minutes for a 23 us `wake`
 record at 10 mA, so the record stays over the 20 minutes of a run.
+## Smooth clock edges (tried, reverted)
+
+Diagnostic decks outside signoff, made from the `wake` deck at tt and 10 mA with the header that
+`signoff sim` writes, ran 0 to 0.5 us (EN at 0.1 us, the sequencer counting in BIAS, no
+switching) and counted accepted time points:
+
+| Variant | Points | Newton iterations |
+|---|---|---|
+| bench as landed (pulse source, 0.2 ns edges) | 3,016 | 13,633 |
+| clock held low | 234 | 987 |
+| bond-wire inductors replaced by 1 uohm | 1,406 | 6,980 |
+| sequencer supplied through 10 ohm with 50 pF across it | 3,003 | 13,723 |
+| clock from a tanh of a cosine, 1 ns edges | 1,620 | 9,342 |
+| the same, 0.4 ns edges | 1,641 | 9,079 |
+
+Nearly all of the clocked points fall within 1 ns of a clock edge (139 a rising edge and 110 a
+falling edge in the first 0.5 us). A supply filter at the sequencer did not change them; the
+bond-wire inductors double them; the breakpoints of the pulse source's four corners a cycle cost
+the other half, since the smooth source, whatever its edge rate, took 46% fewer points.
+
+The smooth 1 ns clock was then run through a whole `wake` record at tt and 10 mA (`signoff sim`,
+26 minutes of one core). The sequencer's flip-flops changed state between clock edges, with the
+gated clock at 0 V, from the third cycle after EN on (a count bit at 264.95 ns, another at
+322.40 ns), SOFT rose before CMP_EN, and the record held fewer than three pulses. With the pulse
+source the same netlist counts every step exactly. A breakpoint makes ngspice restart at first
+order with a short step, so every clock edge is taken in short steps from its start; without
+breakpoints, the step that meets an edge follows steps of up to the 20 ns ceiling, which is the
+situation in which latches were seen to flip (latch-state-flips.md). The bench clock therefore
+stays a pulse source with 0.2 ns edges, now in `benches/clock.spice` for the three clocked decks.
