@@ -189,5 +189,8 @@ run that shows the fix. No limit was eased for any of them.
      - risks a user's wake-up at full load, costs CI time
      - The soft valley tap moved from 20 to 36 replica units: 137 to 154 mA at the three corners
        (``zcd`` bench, schematic), above the full load and below the run level of 161 to 180 mA.
-       The own row valley_soft now asks 110 to 180 mA.
-     - ``wake`` at 100 mA
+       The own row valley_soft now asks 110 to 180 mA. In the clean-clone ``.ci/run`` of commit
+       f1f7f0c, with the wake runs allowed 90 minutes, wake-up at 100 mA took 19.0 us at ss_cold;
+       the tt and ff_hot 100 mA records lost their state to latch flips, and the committed wake
+       bench stops at 40 minutes, so the own row wake_time_full_load is open.
+     - ``wake`` wake_time_us at 100 mA (wake_time_full_load)

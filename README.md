@@ -25,31 +25,34 @@ and reports power good.
 ## Results
 
 Every figure below is from the schematic (no layout is drawn yet), simulated in ngspice 45 with
-KLU, `chgtol=1e-16` and gear integration, and comes from one run: `.ci/run` of commit c356263 in
-a clean clone, whose `signoff run` took 73 minutes on eight cores. Its verdict was SIGNOFF FAIL,
-because three of the project's own rows below were not yet on the open list, and the bench-time
-report stopped at the command bench, which has no deck. Two of the rows are now open, the third
-was a fault of the count, and the report is mended; the fixes that followed change no circuit or
-trajectory. "open" means that the row is listed in
-`signoff/pending` with its reason.
+KLU, `chgtol=1e-16` and gear integration, and comes from one run: `.ci/run` of commit f1f7f0c in
+a clean clone. That run allowed the `wake` runs 90 minutes and the `steady` runs 40; it took
+112 minutes on eight cores and ended SIGNOFF FAIL, because its failures were not yet on the open
+list. The committed configuration allows `wake` 40 minutes, which keeps the sign-off inside the
+CI time but stops every wake run before it ends (they need 54 to 82 minutes), and `steady` 90, so
+that the 1 mA record at ff_hot, which ran past 40 minutes, finishes. The wake figures below are
+those of the 90-minute runs. "open" means that the row is listed in `signoff/pending` with its
+reason. Many of the open rows come from kit latches that changed state inside one time step
+(doc/failures/latch-state-flips.md): in five `steady` records the sequencer lost its state and
+the converter stopped switching after one to three pulses.
 
 | Row | Figure | Limit | Worst (corner, load) | Status |
 |---|---|---|---|---|
-| function_typical | steady.vout_error_pct, 10 and 50 mA, tt | 3 % | 1.46 % (tt, 10 mA) | met |
-| function_corners | steady.vout_error_pct, 10 and 50 mA | 3 % | 2.51 % (ff_hot, 50 mA) | met |
-| vout_accuracy | steady.vout_error_pct, 1, 50, 100 mA, 3 mismatch samples | 3 % | 3.03 % (ff_hot, 50 mA, sample 3); no value at ff_hot 1 mA sample 1 | open |
-| ripple_100ma | steady.ripple_mv, 100 mA | 15 mVpp | 14.2 mVpp (ff_hot) | met |
-| periodic_switching | steady.period_var_pct, 10, 50, 100 mA | 10 % | 108 % (tt, 10 mA) | open |
-| negative_current | steady.il_neg_ma, 1 mA | 10 mA | 1.81 mA (ss_cold) | met |
-| wake_peak_current | wake.il_peak_ma, 10 and 100 mA | 400 mA | no value: the runs pass their 40 minutes | open |
-| wake_time | wake.wake_time_us, 10 mA | 25 us | no value: the runs pass their 40 minutes | open |
-| wake_overshoot | wake.vout_peak_v, 10 mA | 1.26 V | no value: the runs pass their 40 minutes | open |
-| efficiency_50ma | steady.efficiency_pct, 50 mA | at least 80 % | 88.4 % (ss_cold) | met |
+| function_typical | steady.vout_error_pct, 10 and 50 mA, tt | 3 % | 1.47 % (tt, 50 mA) | met |
+| function_corners | steady.vout_error_pct, 10 and 50 mA | 3 % | 1.47 % (tt, 50 mA); no value at ff_hot 50 mA (record stopped) | open |
+| vout_accuracy | steady.vout_error_pct, 1, 50, 100 mA, 3 mismatch samples | 3 % | 3.04 % (ff_hot, 50 mA, sample 3); no value in three samples (records stopped) | open |
+| ripple_100ma | steady.ripple_mv, 100 mA | 15 mVpp | 6.5 mVpp (tt); no value at ff_hot (record stopped) | open |
+| periodic_switching | steady.period_var_pct, 10, 50, 100 mA | 10 % | 1490 % (ff_hot, 10 mA, latch flips); 4.45, 4.43, 11.9 % at tt | open |
+| negative_current | steady.il_neg_ma, 1 mA | 10 mA | 1.81 mA (ss_cold); ff_hot ran past 40 minutes | see pending |
+| wake_peak_current | wake.il_peak_ma, 10 and 100 mA | 400 mA | 346 mA (ff_hot, 10 mA); no value at tt and ff_hot 100 mA | open |
+| wake_time | wake.wake_time_us, 10 mA | 25 us | 21.3 us (ss_cold) in 90-minute runs | open (time-out at 40 minutes) |
+| wake_overshoot | wake.vout_peak_v, 10 mA | 1.26 V | 1.222 V (ff_hot) in 90-minute runs | open (time-out at 40 minutes) |
+| efficiency_50ma | steady.efficiency_pct, 50 mA | at least 80 % | 88.8 % (ss_cold); no value at ff_hot | open |
 | shutdown_current | shutdown.iin_ua, ff_hot | 5 uA | 0.40 uA | met |
 | noload_current | noload.iin_ua, tt | 150 uA | 48.7 uA | met |
-| load_step_undershoot | step.undershoot_mv | 40 mV (stretch) | 35.6 mV (ss_cold) | met |
-| efficiency_50ma_stretch | steady.efficiency_pct, 50 mA, tt | 90 % (stretch) | 93.9 % | met |
-| loop_stability | step.recovery_us | 10 us | 2.86 us (ff_hot) | met |
+| load_step_undershoot | step.undershoot_mv | 40 mV (stretch) | 36.2 mV (ss_cold) | met |
+| efficiency_50ma_stretch | steady.efficiency_pct, 50 mA, tt | 90 % (stretch) | 94.0 % | met |
+| loop_stability | step.recovery_us | 10 us | 4.52 us (ff_hot) | met |
 | bias_startup | bias.start_us | 2 us | 0.071 us (ss_cold) | met |
 | model_agreement | model.fsw_error_pct | 15 % | no model yet | open |
 | logic_bench | logic.failures | 0 | no bench yet | open |
@@ -57,69 +60,77 @@ trajectory. "open" means that the row is listed in
 | flow_slack_slow, flow_slack_fast, flow_violations | flow | 0 ns, 0 | no flow script yet | open |
 
 The efficiency figures depend on the integration method by about 6 points
-(doc/failures/converter-integration-method.md), so read them as estimates.
+(doc/failures/converter-integration-method.md), and at the benches' trtol=7 the switching
+frequency and period spread carry a numerical error (doc/failures/converter-time-step-accuracy.md),
+so read them as estimates.
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| steady_state_changes | 0 | 1 (tt, 100 mA) | open |
-| steady_state_changes_mismatch | 0 | 6 (tt, 100 mA, sample 1) | open |
-| steady_ls_unarmed | 0 | 0 | met |
-| steady_ls_unarmed_mismatch | 0 | 1 (ss_cold, 100 mA, sample 1) | open |
-| step_state_changes, step_ls_unarmed | 0 | 0 | met |
+| wake_time_full_load (100 mA, design review L10) | 25 us | 19.0 us (ss_cold); no value at tt and ff_hot | open |
+| steady_state_changes, steady_ls_unarmed | 0 | 34 and 2 (ff_hot, 10 mA); no value at ff_hot 50 and 100 mA | open |
+| steady_state_changes_mismatch, steady_ls_unarmed_mismatch | 0 | 39 (ff_hot, 100 mA, sample 1); no value in three samples | open |
+| step_state_changes | 0 | 126 (ff_hot) | open |
+| step_ls_unarmed | 0 | 0 | met |
 | noload_state_changes, noload_ls_unarmed | 0 | 0 | met |
 | noload step lengths against the RTL (3, 32, 4, 2, 64 cycles), noload_pgood_end | 0, at least 1 | 0, 1 | met |
 | shutdown step lengths against the RTL (also 3 and 8 cycles of parking), shutdown_pgood_end | 0, at most 0 | 0, 0 | met |
-| shutdown_state_changes | 0 | 6 in that run, a fault of the record and the count (doc/failures/converter-record-faults.md); 0 in a `signoff sim` rerun of the ff_hot record with the mended probes and count | met in the rerun |
+| shutdown_state_changes | 0 | 14 (ff_hot) | open |
 | shutdown_ls_unarmed | 0 | 0 | met |
-| wake counts and step lengths | 0 | no value: the runs pass their 40 minutes | open |
-| pulse_gen_ls_unarmed | 0 | 0 at every corner | met |
-| pulse_gen_cases | 0 | 10 (ff_hot) | open |
+| wake counts and step lengths | 0 | exact with no change at tt and ss_cold 10 mA and ss_cold 100 mA; 31 changes and PGOOD 14 cycles late at ff_hot 10 mA (90-minute runs) | open |
+| pulse_gen_ls_unarmed, pulse_gen_cases | 0 | 0 at every corner | met |
 | pmos_resistance, nmos_resistance | 0.8, 0.4 ohm | 0.697, 0.364 ohm (ss_cold) | met |
 | pmos_leakage, driver_parked_leakage | 2, 0.5 uA | 0.0097, 0.0048 uA (ff_hot) | met |
 | dead_time_rise, dead_time_fall | 1 to 5 ns | 1.49 to 3.62 ns | met |
 | injection_ramp, injection_return, midpoint_time_constant | 30 mV, 20 %, 1 to 3 us | 26.8 mV, 18.5 %, 1.14 to 1.76 us | met |
 | comparator_hysteresis, comparator_delay, comparator_current | 1 to 3 mV, 10 ns, 60 uA | 2.00 to 2.49 mV, 9.5 ns, 57.1 uA | met |
 | zero_cross_trip, zero_cross_delay | 15 to 25 mA, 20 ns | 19.5 to 24.2 mA, 19.1 ns | met |
-| valley_run, valley_soft | 150 to 250, 60 to 100 mA | 161 to 180, 71 to 81 mA | met |
+| valley_run, valley_soft | 150 to 250, 110 to 180 mA | 161 to 180, 137 to 154 mA | met |
 | pulse_charge | 17 to 23 nC | 18.6 to 21.5 nC | met |
 
 ## What the waveforms show
 
-The preset `steady` records at tt (run "sim", gear integration) were read once, with the cycle
-state, the coil current and Vout saved. At 10 mA the converter ran in DCM: high-side pulses of
-up to 387 ns with the coil near 97 mA, each followed by a low side of 118 to 123 ns that ended on
-ZC with 27 to 29 mA left in the coil, about every 2.6 us, and Vout at 1.216 V over the last 3 us.
-One request gave a 6 ns high-side pulse that ended without a charge trip and was followed by a
-full pulse 9 ns later, which alone sets the 108 % period spread of that run. At 50 mA four of 34
-high-side pulses ended after about 80 ns without a trip, again followed by a full pulse some
-85 ns later. No low side began without a trip and no flip-flop changed state in either record.
-The high-side pulse cut short without a trip is the open fault of design review L6.
+The preset `steady` records at tt were read pulse by pulse with `signoff sim` (10 and 50 mA
+before the soft valley change of design review L10, 100 mA after it; SOFT is low in these runs),
+with the cycle state, the coil current and Vout saved.
 
-In the preset `step` run at tt with trapezoidal integration a low-side pulse ended after 12.7 ns
-with 116 mA in the coil, and in the next time step the sequencer's flip-flops changed state
-without a clock, which switched the bias off. Gear integration kept the state in that deck
-(doc/failures/latch-state-flips.md), and gear and trapezoidal integration disagree on the
-efficiency by about 6 points (doc/failures/converter-integration-method.md). Even with gear, two
-`steady` runs at tt and 100 mA changed sequencer latches without a clock. A window rerun of one
-with every node saved shows a held latch (req_sync_0) take its other state in a 0.98 ns step in
-which its inputs, its clock and both supplies stayed still, so the solver, not the circuit, moved
-it; that fault is not removed yet.
+- 10 mA: DCM. Each request gave a high-side pulse of 385 ns that ended on its charge trip with
+  about 93 mA in the coil, then a low side that ended on ZC, every 2.4 to 2.7 us. Once, at
+  61.85 us, HS lasted 1.8 ns and a full pulse followed 1.7 ns later; that alone sets the 108 %
+  period spread of the run.
+- 50 mA: DCM near the CCM boundary, 1.95 MHz. Three of 34 high-side pulses stopped after 79 to
+  84 ns and went on within 0.8 ns.
+- 100 mA: CCM, 3.7 MHz. High-side pulses of 183 to 207 ns from a valley of 78 to 88 mA to a peak
+  of 119 to 129 mA, low sides of 45 to 77 ns. One HS lasted 0.7 ns and went on 0.9 ns later.
+
+No low side began without a charge trip and no flip-flop changed state in these records. Window
+reruns with every node saved show the short HS at 10 and 50 mA to be the pulse generator's HS
+latch leaving its state within one accepted time step with its set and reset inputs at 0 V
+(doc/failures/latch-state-flips.md, design review L6). The same decks rerun with trtol=1 gave
+exactly one pulse for each request at 10, 50 and 100 mA, with period spreads of 0.68, 2.04 and
+1.65 %, against 108, 5.95 and 11.9 % at the benches' trtol=7; at trtol=7 the charge of each
+pulse comes out about 10 % low and the period scatter is mostly numerical
+(doc/failures/converter-time-step-accuracy.md). Those reruns cost 4.5 to 8 times the CPU, so
+the benches keep trtol=7 and periodic_switching stays open.
 
 ## Simulation time
 
-Every bench runs with `chgtol=1e-16` and gear integration, so that kit latches keep their state.
-That bound makes each edge of the 16 MHz clock cost about 240 time points in the whole
-converter, about 120 s of one core a clocked microsecond, whether or not a flip-flop switches,
-because the clock edge excites the bond wires and decoupling of the logic supply. `steady` and
-`step` therefore start at regulation with the sequencer preset in RUN (`benches/preset_run.spice`
-and the preset that the synthesis step writes from the RTL) and CLK held low. A preset `steady`
-run at tt took about 5 minutes of one core at 10 mA (66 us) and 4 minutes at 50 mA (16 us).
-`wake`, `noload` and `shutdown` run the clock, and their records need 11 to 40 us of it: `noload`
-and `shutdown` took over 30 minutes alone, and the `wake` records do not finish within their 40
-minutes (doc/failures/sequencer-wake-cpu.md). `.ci/run` prints the longest and the total run time
-of each bench.
+Every bench runs with `chgtol=1e-16` and gear integration, so that kit latches keep their state
+more often. That bound makes each edge of the 16 MHz clock cost about 240 to 350 time points in
+the whole converter, 120 to 140 s of one core a clocked microsecond, whether or not a flip-flop
+switches: the bond-wire inductors double the points at an edge and the breakpoints of the clock
+source's corners take the rest (doc/failures/sequencer-wake-cpu.md). A clock without
+breakpoints halved the points but let the sequencer's flip-flops change state between edges, so
+the bench clock stays a pulse source. `steady` and `step` therefore start at regulation with the
+sequencer preset in RUN (`benches/preset_run.spice` and the preset that the synthesis step
+writes from the RTL) and CLK held low: a `steady` run at tt took about 6.5 minutes of one core
+at 10 mA (66 us) and 4 minutes at 50 mA (16 us). `wake`, `noload` and `shutdown` run the clock:
+in the clean-clone `.ci/run` of commit f1f7f0c, `noload` took 34 minutes, `shutdown` 42 and the
+six `wake` runs 54 to 82 minutes each, which is why the committed `wake` bench stops at 40
+minutes. The benches' trtol is the default 7; trtol=1, at which the period spread and pulse
+charge come out right, costs 4.5 to 8 times as much (doc/failures/converter-time-step-accuracy.md).
+`.ci/run` prints the longest and the total run time of each bench.
 
 ## Pinout
 

@@ -22,8 +22,14 @@ more option each, one core each, and measured with `benches/measure/converter.tc
 | 50 mA | (bench as it is, trtol=7) | 11,882 | about 4 min | 5.95 | 1947.4 | 93.94 | 3 |
 | 50 mA | trtol=3 | 43,932 | 23.6 min | 7.58 | 1818.1 | 94.07 | 0 |
 | 50 mA | trtol=1 | 69,795 | 32.0 min | 2.04 | 1804.8 | 94.04 | 0 |
+| 100 mA | (bench as it is, trtol=7) | not counted | about 7 min | 11.94 | 3683.9 | 92.15 | 1 |
+| 100 mA | trtol=1 | not counted | 49.4 min | 1.65 | 3337.2 | 92.45 | 0 |
 
-The CPU times are wall-clock times of runs that shared the machine with up to six others.
+The CPU times are wall-clock times of runs that shared the machine with up to eight others. The
+100 mA decks were written after the soft valley change of L10, which does not act while SOFT is
+low but changed the trajectory; the 10 and 50 mA decks before it. At 100 mA and trtol=1 the
+high-side pulses still lengthened from 211 to 217 ns over the last 20 periods while Vout settled,
+which is most of the 1.65%.
 
 ## Cause
 
@@ -35,8 +41,10 @@ The period-to-period scatter comes from the same error: at 10 mA the output fall
 10 mV/us between pulses, so a millivolt of error in where the comparator trips moves a period by
 about 100 ns. The spread at trtol=7 is therefore mostly numerical, and so is the difference in
 switching frequency; Vout, ripple and efficiency moved by less than 0.1%, 2 mV and 0.8 points.
-No high-side pulse was cut short by a latch flip in the four runs at trtol=3 and 1 (three at
-trtol=7), which fits the flips being accepted in steps that follow much longer ones.
+No high-side pulse was cut short by a latch flip in the six runs at trtol=3, trtol=1 and
+reltol=1e-4, against five in the three runs at trtol=7. Every flip traced so far was accepted in
+a step that followed longer ones (latch-state-flips.md); six clean runs are too few to call the
+tighter bound a cure.
 
 The extra points at trtol=1 sit at the power-stage edges: about 580, 1030 and 480 points in the
 50 ns after HS rises, after HS falls and after LS falls at 10 mA, against 110 to 280 at trtol=7.

@@ -97,3 +97,13 @@ reset HS: the accepted point lies on the latch's other solution, as for the sequ
 req_sync_0 above. The latch then regenerated, HS_I and the IDLE gate let S_HS set HS again, and
 the coil saw one pulse with a 1 to 2 ns gap. The cycle logic is not changed for this; the
 period spread at 10 mA is an artefact of the solver until the latch flips are removed.
+
+Each traced flip was accepted in a step shorter than the steps before it: 1.77 ns after 5.75 ns
+(10 mA), 0.76 ns after 1.57 and 2.48 ns (50 mA), and, with a clock source that had no
+breakpoints, at the start of clock edges after steps of up to the 20 ns ceiling
+(sequencer-wake-cpu.md). ngspice scales the truncation bound of each charge with its own current,
+so a state that jumps brings a larger bound with it, and the test then turns on how long the
+earlier steps were. The pulse source of the bench clock puts a breakpoint at each edge, where
+ngspice restarts at first order with a short step, and the sequencer has counted exactly with it.
+In reruns of the tt `steady` decks at trtol=1 or reltol=1e-4 no latch flipped
+(converter-time-step-accuracy.md), at four to eight times the CPU.

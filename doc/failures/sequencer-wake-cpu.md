@@ -108,3 +108,12 @@ order with a short step, so every clock edge is taken in short steps from its st
 breakpoints, the step that meets an edge follows steps of up to the 20 ns ceiling, which is the
 situation in which latches were seen to flip (latch-state-flips.md). The bench clock therefore
 stays a pulse source with 0.2 ns edges, now in `benches/clock.spice` for the three clocked decks.
+
+## Wake runs in the CI
+
+In the clean-clone `.ci/run` of commit f1f7f0c (soft valley of design review L10, clock cut
+0.3 us after PGOOD, 90 minutes allowed) the six `wake` runs took 54 to 82 minutes each while
+eight runs shared the machine, and the whole `.ci/run` 112 minutes, past what CI can carry. The
+committed bench allows 40 minutes again, so every wake run stops at its time-out and the wake
+rows stay open with the figures of that run. Cutting the clocked time of a wake record (about
+15 us at 10 mA) or the cost of a clocked microsecond is still to do.
