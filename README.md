@@ -29,9 +29,8 @@ KLU, `chgtol=1e-16` and gear integration, and comes from one run: `.ci/run` of c
 a clean clone. That run allowed the `wake` runs 90 minutes and the `steady` runs 40; it took
 112 minutes on eight cores and ended SIGNOFF FAIL, because its failures were not yet on the open
 list. The committed configuration allows `wake` 40 minutes, which keeps the sign-off inside the
-CI time but stops every wake run before it ends (they need 54 to 82 minutes), and `steady` 90, so
-that the 1 mA record at ff_hot, which ran past 40 minutes, finishes. The wake figures below are
-those of the 90-minute runs. "open" means that the row is listed in `signoff/pending` with its
+CI time but stops every wake run before it ends (they need 54 to 82 minutes). The wake figures
+below are those of the 90-minute runs. "open" means that the row is listed in `signoff/pending` with its
 reason. Many of the open rows come from kit latches that changed state inside one time step
 (doc/failures/latch-state-flips.md): in five `steady` records the sequencer lost its state and
 the converter stopped switching after one to three pulses.
@@ -43,7 +42,7 @@ the converter stopped switching after one to three pulses.
 | vout_accuracy | steady.vout_error_pct, 1, 50, 100 mA, 3 mismatch samples | 3 % | 3.04 % (ff_hot, 50 mA, sample 3); no value in three samples (records stopped) | open |
 | ripple_100ma | steady.ripple_mv, 100 mA | 15 mVpp | 6.5 mVpp (tt); no value at ff_hot (record stopped) | open |
 | periodic_switching | steady.period_var_pct, 10, 50, 100 mA | 10 % | 1490 % (ff_hot, 10 mA, latch flips); 4.45, 4.43, 11.9 % at tt | open |
-| negative_current | steady.il_neg_ma, 1 mA | 10 mA | 1.81 mA (ss_cold); ff_hot ran past 40 minutes | see pending |
+| negative_current | steady.il_neg_ma, 1 mA | 10 mA | 1.81 mA (ss_cold); no value at ff_hot (run past 40 minutes) | open |
 | wake_peak_current | wake.il_peak_ma, 10 and 100 mA | 400 mA | 346 mA (ff_hot, 10 mA); no value at tt and ff_hot 100 mA | open |
 | wake_time | wake.wake_time_us, 10 mA | 25 us | 21.3 us (ss_cold) in 90-minute runs | open (time-out at 40 minutes) |
 | wake_overshoot | wake.vout_peak_v, 10 mA | 1.26 V | 1.222 V (ff_hot) in 90-minute runs | open (time-out at 40 minutes) |
