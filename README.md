@@ -118,8 +118,8 @@ the benches keep trtol=7 and periodic_switching stays open.
 Every bench runs with `chgtol=1e-16` and gear integration, so that kit latches keep their state
 more often. That bound makes each edge of the 16 MHz clock cost about 240 to 350 time points in
 the whole converter, 120 to 140 s of one core a clocked microsecond, whether or not a flip-flop
-switches: the bond-wire inductors double the points at an edge and the breakpoints of the clock
-source's corners take the rest (doc/failures/sequencer-wake-cpu.md). A clock without
+switches; in a 0.5 us window of the `wake` deck, replacing the bond-wire inductors or the clock
+source's corners each about halved the points (doc/failures/sequencer-wake-cpu.md). A clock without
 breakpoints halved the points but let the sequencer's flip-flops change state between edges, so
 the bench clock stays a pulse source. `steady` and `step` therefore start at regulation with the
 sequencer preset in RUN (`benches/preset_run.spice` and the preset that the synthesis step

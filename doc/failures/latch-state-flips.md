@@ -98,12 +98,15 @@ req_sync_0 above. The latch then regenerated, HS_I and the IDLE gate let S_HS se
 the coil saw one pulse with a 1 to 2 ns gap. The cycle logic is not changed for this; the
 period spread at 10 mA is an artefact of the solver until the latch flips are removed.
 
-Each traced flip was accepted in a step shorter than the steps before it: 1.77 ns after 5.75 ns
-(10 mA), 0.76 ns after 1.57 and 2.48 ns (50 mA), and, with a clock source that had no
-breakpoints, at the start of clock edges after steps of up to the 20 ns ceiling
-(sequencer-wake-cpu.md). ngspice scales the truncation bound of each charge with its own current,
-so a state that jumps brings a larger bound with it, and the test then turns on how long the
-earlier steps were. The pulse source of the bench clock puts a breakpoint at each edge, where
-ngspice restarts at first order with a short step, and the sequencer has counted exactly with it.
-In reruns of the tt `steady` decks at trtol=1 or reltol=1e-4 no latch flipped
+Both traced flips were accepted in a step shorter than the steps before it: 1.77 ns after
+5.75 ns (10 mA), 0.76 ns after 1.57 and 2.48 ns (50 mA). In ngspice's truncation check
+(CKTterr) the bound of each charge grows with that charge's own current, which might let a state
+that jumps pass; worked through by hand for the 50 mA step, that formula predicts a rejection,
+so the mechanism is not confirmed. With a clock source that had no breakpoints the sequencer's
+flip-flops changed state between clock edges (read in the record's saved flip-flop nodes, not
+traced with every node saved; sequencer-wake-cpu.md). With the pulse source, which puts a
+breakpoint at each edge, the sequencer counted every step exactly in the `noload` and `shutdown`
+records and in three of the four `wake` records that ended in the clean-clone `.ci/run` of commit
+f1f7f0c, but flip-flops still changed state between edges in other records of that run. In
+reruns of the tt `steady` decks at trtol=1 or reltol=1e-4 no latch flipped
 (converter-time-step-accuracy.md), at four to eight times the CPU.

@@ -103,11 +103,12 @@ The smooth 1 ns clock was then run through a whole `wake` record at tt and 10 mA
 26 minutes of one core). The sequencer's flip-flops changed state between clock edges, with the
 gated clock at 0 V, from the third cycle after EN on (a count bit at 264.95 ns, another at
 322.40 ns), SOFT rose before CMP_EN, and the record held fewer than three pulses. With the pulse
-source the same netlist counts every step exactly. A breakpoint makes ngspice restart at first
-order with a short step, so every clock edge is taken in short steps from its start; without
-breakpoints, the step that meets an edge follows steps of up to the 20 ns ceiling, which is the
-situation in which latches were seen to flip (latch-state-flips.md). The bench clock therefore
-stays a pulse source with 0.2 ns edges, now in `benches/clock.spice` for the three clocked decks.
+source the same netlist counted every step of that record exactly. The changes were read in the
+record's saved flip-flop nodes and were not traced with every node saved. One difference between
+the sources is that a breakpoint makes ngspice restart at first order with a short step at every
+edge, while without breakpoints a step that meets an edge can follow steps of up to the 20 ns
+ceiling; whether that is why the latches flipped is not shown. The bench clock therefore stays a
+pulse source with 0.2 ns edges, now in `benches/clock.spice` for the three clocked decks.
 
 ## Wake runs in the CI
 
