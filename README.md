@@ -33,7 +33,10 @@ CI time but stops every wake run before it ends (they need 54 to 82 minutes). Th
 below are those of the 90-minute runs. "open" means that the row is listed in `signoff/pending` with its
 reason. Many of the open rows come from kit latches that changed state inside one time step
 (doc/failures/latch-state-flips.md): in five `steady` records the sequencer lost its state and
-the converter stopped switching after one to three pulses.
+the converter stopped switching after one to three pulses. In a window rerun of the ff_hot 50 mA
+record, the HS latch and eight flip-flops changed together within one accepted 0.98 ns step of a
+quiet state, and reruns of the ff_hot 50 and 100 mA decks at trtol=3 kept their state at about
+2.5 times the CPU, which the CI time does not allow yet.
 
 | Row | Figure | Limit | Worst (corner, load) | Status |
 |---|---|---|---|---|

@@ -49,6 +49,13 @@ tighter bound a cure.
 The extra points at trtol=1 sit at the power-stage edges: about 580, 1030 and 480 points in the
 50 ns after HS rises, after HS falls and after LS falls at 10 mA, against 110 to 280 at trtol=7.
 
+At ff_hot the same comparison was made on the 50 and 100 mA decks (latch-state-flips.md). At
+trtol=7 both records lost the sequencer state within 1 us. trtol=3 and reltol=3e-4 kept it and
+gave period spreads of 1.61 and 1.59 % at 50 mA and 2.23 and 2.25 % at 100 mA, at 1860 and
+3263 kHz, in 1450 to 1740 s of CPU each. The same records with the soft valley tap before L10
+kept their state at trtol=7 in 550 to 650 s. So at ff_hot trtol=3 is enough for the 10 % bound,
+while at tt 10 mA it gave 10.06 %. trtol=5 did not keep the state at ff_hot.
+
 ## Status
 
 Open. trtol=1 for every `steady` run would multiply the CPU of the steady benches by 4.5 to 8,

@@ -110,3 +110,68 @@ records and in three of the four `wake` records that ended in the clean-clone `.
 f1f7f0c, but flip-flops still changed state between edges in other records of that run. In
 reruns of the tt `steady` decks at trtol=1 or reltol=1e-4 no latch flipped
 (converter-time-step-accuracy.md), at four to eight times the CPU.
+
+## Flips at ff_hot after the soft valley change
+
+In the clean-clone `.ci/run` of commit f1f7f0c the ff_hot 50 and 100 mA `steady` records stopped
+switching after three and two pulses. Before the soft valley tap of the zero-cross comparator
+moved (design review L10), the same records kept their state. The ff_hot 50 mA deck that
+`signoff sim` wrote was rerun outside signoff, one core each, with `save all` from 0.90 to
+0.95 us (33 s of CPU). It followed the CI record. The failing step reads as follows.
+
+| Node | 0.926386 us | 0.927363 us (one accepted step of 0.98 ns) |
+|---|---|---|
+| SW | -0.490 V | 1.901 V |
+| coil current | 12 mA | 13 mA |
+| REQ | 0.000 V | 0.002 V |
+| HS_I (pulse generator) | 0.000 V | 1.747 V |
+| ZC | 0.000 V | 1.739 V |
+| CMP_EN, BIAS_EN | 1.980 V | 0.042, 0.034 V |
+| gated clock, CLK | 0.000 V | 0.002, 0.000 V |
+| AVDD, AVSS | 1.980, 0.000 V | 1.979, 0.002 V |
+
+The step began in a quiet state. The low side had ended on ZC with 12 mA still in the coil, SW
+sat at -0.49 V on the low-side body diode, and the zero-cross replica chains sat 0.43 to 0.49 V
+below AVSS. Within the one step the HS latch set with REQ low, ZC rose, and eight sequencer
+flip-flops changed in both directions: two count bits, two state bits, the first EN and REQ
+synchronisers, CMP_EN and BIAS_EN. So this was not a reset, a clock or a supply event. The
+solver accepted a point on another solution of the whole circuit. The high-side turn-on that
+followed came from the flipped HS latch.
+
+Full records of the same deck with one change each gave the following results. The options are
+those of every bench (`klu chgtol=1e-16 method=gear`) unless the row says otherwise.
+
+| Change | 50 mA | 100 mA |
+|---|---|---|
+| none | stopped after 3 pulses (54 s) | stopped after 2 pulses |
+| `itl4=5` or `itl4=3` | stopped after 3 pulses | stopped after 2 pulses |
+| 2 fF on the four latch nodes of every flip-flop | 63 state changes, ran to the end (670 s) | stopped after 10 pulses |
+| sequencer on an ideal 1.98 V supply and ground | stopped before the end | 7 state changes (557 s) |
+| sequencer ground ideal, supply on AVDD | stopped after 2 pulses | stopped before the end |
+| soft valley tap back at VT (the netlist before L10) | 0 changes, spread 11.2 %, 2094 kHz (644 s) | 0 changes, spread 25.1 %, 3863 kHz (547 s) |
+| `trtol=5` | 31 state changes, spread 9.74 %, 2043 kHz (617 s) | 46 state changes, pulses at 15.7 MHz (2101 s) |
+| `trtol=3` | 0 changes, spread 1.61 %, 1860 kHz (1550 s) | 0 changes, spread 2.23 %, 3263 kHz (1451 s) |
+| `reltol=3e-4` | 0 changes, spread 1.59 %, 1860 kHz (1737 s) | 0 changes, spread 2.25 %, 3263 kHz (1637 s) |
+
+The times are CPU seconds of runs that shared the machine with up to nine others. Runs marked
+"stopped before the end" were ended early to free cores. Of the 1 and 10 mA records only the
+2 fF case was rerun, at 10 mA, and it stopped after 7 pulses.
+
+More capacitance on the flip-flops, a quiet supply for the sequencer, fewer Newton iterations a
+step and trtol=5 did not remove the flips. The netlist before L10 kept its state in both
+records, but nothing in the tap explains that, so it is taken as a different trajectory and not as a cause.
+Both tighter truncation settings kept the state and agree with each other to three digits, at
+about 2.5 times the CPU of the same records with the tap before L10. The benches keep trtol=7
+because 2.5 times the converter CPU does not fit the CI time (see converter-time-step-accuracy.md).
+
+Why the step passed the truncation check follows from ngspice's estimate (CKTterr). For second
+order gear it divides the third divided difference of each charge into a tolerance of reltol
+times that charge's own current. For a charge that jumps by dq within the last step h0, after
+steps h1 and h2, the current is about 1.3 dq/h0 and the divided difference is
+dq/(h0 (h0 + h1) (h0 + h1 + h2)), so dq cancels and the step is kept when
+(h0 + h1)(h0 + h1 + h2) exceeds about 20 h0 squared at trtol=7, or about 46 h0 squared at
+trtol=3. The ff_hot 50 mA step above (0.98 ns after 2.36 and 4.10 ns) gives 26, so any jump,
+however large, passed. At trtol=3 the same step is rejected. This explains why the flipped point
+was kept, not why Newton's iteration found it. The tt 50 mA HS flip of the L6 table (0.76 ns
+after 1.57 and 2.48 ns) gives 19.4, at the edge of the bound, so the formula does not decide
+that case.
