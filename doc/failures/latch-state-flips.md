@@ -115,8 +115,8 @@ reruns of the tt `steady` decks at trtol=1 or reltol=1e-4 no latch flipped
 
 In the clean-clone `.ci/run` of commit f1f7f0c the ff_hot 50 and 100 mA `steady` records stopped
 switching after three and two pulses. Before the soft valley tap of the zero-cross comparator
-moved (design review L10), the same records kept their state. The ff_hot 50 mA deck that
-`signoff sim` wrote was rerun outside signoff, one core each, with `save all` from 0.90 to
+moved (design review L10), the same records kept their state. The ff_hot `steady` deck that
+`signoff sim` wrote, set to 50 mA, was rerun outside signoff on one core, with `save all` from 0.90 to
 0.95 us (33 s of CPU). It followed the CI record. The failing step reads as follows.
 
 | Node | 0.926386 us | 0.927363 us (one accepted step of 0.98 ns) |
@@ -130,8 +130,8 @@ moved (design review L10), the same records kept their state. The ff_hot 50 mA d
 | gated clock, CLK | 0.000 V | 0.002, 0.000 V |
 | AVDD, AVSS | 1.980, 0.000 V | 1.979, 0.002 V |
 
-The step began in a quiet state. The low side had ended on ZC with 12 mA still in the coil, SW
-sat at -0.49 V on the low-side body diode, and the zero-cross replica chains sat 0.43 to 0.49 V
+The step began in a quiet state. The low side was off with 12 mA still in the coil, SW sat at
+-0.49 V on the low-side body diode, and the zero-cross replica chains sat 0.43 to 0.49 V
 below AVSS. Within the one step the HS latch set with REQ low, ZC rose, and eight sequencer
 flip-flops changed in both directions: two count bits, two state bits, the first EN and REQ
 synchronisers, CMP_EN and BIAS_EN. So this was not a reset, a clock or a supply event. The
