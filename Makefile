@@ -28,12 +28,16 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 # synthesise the sequencer onto kit cells and write it as SPICE
 SYNTH := $(BUILD)/synth
 
-synth: $(SYNTH)/sequencer.spice $(SYNTH)/sequencer_run.ic $(SYNTH)/sequencer_probes.spice
+synth: $(SYNTH)/sequencer.spice $(SYNTH)/sequencer_run.ic $(SYNTH)/sequencer_probes.spice $(SYNTH)/sequencer_flops.svh
 
 $(SYNTH)/sequencer.spice: rtl/sequencer.sv synth/sequencer.tcl synth/netlist.tcl synth/write_spice.tcl
 	@mkdir -p $(@D)
 	SYNTH_OUT=$(@D) TMPDIR=/tmp yosys -q -l $(@D)/yosys.log -c synth/sequencer.tcl
 	tclsh synth/write_spice.tcl $(@D)/sequencer.json sequencer $(KIT_CELLS) $@
+
+# flip-flop D and Q list for the gate-level step test
+$(SYNTH)/sequencer_flops.svh: $(SYNTH)/sequencer.spice synth/write_flops.tcl
+	tclsh synth/write_flops.tcl $(SYNTH)/sequencer.v $@ "en_sync[0]" "req_sync[0]"
 
 # register bits of the RTL at rest in RUN
 $(SYNTH)/sequencer_run.txt: rtl/sequencer.sv synth/sequencer_run_tb.sv
@@ -64,7 +68,7 @@ test-rtl:
 
 test-gates: synth
 	@mkdir -p $(BUILD)/tests
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DGATE_LEVEL -o $(BUILD)/tests/sequencer_gates.vvp \
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -DGATE_LEVEL -I$(SYNTH) -o $(BUILD)/tests/sequencer_gates.vvp \
 	  $(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v \
 	  $(BUILD)/synth/sequencer.v tests/rtl/sequencer_tb.sv
 	vvp -n $(BUILD)/tests/sequencer_gates.vvp | tee $(BUILD)/tests/sequencer_gates.log

@@ -1,7 +1,8 @@
 * ourpulsebuck board, package and sources
-* The deck sets t_en (EN rising), t_off (EN falling) and en_start (EN and
-* RST_N high from the start, for the preset benches) before this file, and
-* gives its own clock source from clock_source to 0.
+* The deck sets t_en (EN rising), t_off (EN falling), t_back (EN rising
+* again) and en_start (EN and RST_N high from the start, for the preset
+* benches) before this file, and gives its own clock source from
+* clock_source to 0.
 
 * supply and board capacitor
 vsupply supply 0 {vdd}
@@ -33,7 +34,7 @@ rfb vout fb 0.1
 vreference vref_source 0 0.6
 rreference vref_source vref 10k
 rclock clock_source clk 100
-venable enable_source 0 pwl(0 {en_start * vdd} {t_en} {en_start * vdd} {t_en + 10n} {vdd} {t_off} {vdd} {t_off + 10n} 0)
+venable enable_source 0 pwl(0 {en_start * vdd} {t_en} {en_start * vdd} {t_en + 10n} {vdd} {t_off} {vdd} {t_off + 10n} 0 {t_back} 0 {t_back + 10n} {vdd})
 renable enable_source en 1k
 vreset reset_source 0 pwl(0 {en_start * vdd} 50n {en_start * vdd} 60n {vdd})
 rreset reset_source rst_n 1k

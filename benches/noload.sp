@@ -1,20 +1,23 @@
-* ourpulsebuck input current at no load
+* ourpulsebuck input current at no load after a charged restart
 
-.param en_start = 0
-.param t_en = 100n
-.param t_off = 1
+* start in RUN with the output charged and the clock running, park, and
+* wake again with the output still above its threshold
+.param en_start = 1
+.param t_en = 10n
+.param t_off = 0.3u
+.param t_back = 2.3u
+.param vout_start = 1.22
+.param t_stop = 10.5u
 
 .include $ROOT/spice/ourpulsebuck.spice
 .include $ROOT/benches/board.spice
+.include $ROOT/benches/preset_run.spice
 
 * 16 MHz clock to the end of the record
 .include $ROOT/benches/clock.spice
 xclock clock_source clock16
 
-* start just above regulation so that the window after PGOOD holds no pulse
-.ic v(vout)=1.22 v(vout_esr)=1.22 v(fb)=1.22
-
-.tran 5n 10.5u 0 20n
+.tran 5n {t_stop} 0 20n
 
 .control
 set num_threads=1
@@ -22,6 +25,7 @@ save v(xdut.gp) v(supply) i(vsupply) v(en) v(pgood)
 save v(xdut.bias_en) v(xdut.cmp_en) v(xdut.drv_en) v(xdut.soft) $seq_req_sync
 save v(avdd) v(clk) v(rst_n) v(xdut.hs) v(xdut.ls) v(xdut.xpulse.ct) $seq_clock $seq_state
 run
+rusage time
 
 * converter signals
 let iin = -i(vsupply)

@@ -1,24 +1,28 @@
 * ourpulsebuck input current with EN low
 
-.param en_start = 0
-.param t_en = 100n
-.param t_off = 8u
+* start in RUN at 10 mA with the clock running, park, and discharge the
+* output on the board
+.param en_start = 1
+.param t_en = 10n
+.param t_off = 0.3u
+.param t_back = 1
+.param vout_start = 1.2
+.param t_stop = 4u
 
 .include $ROOT/spice/ourpulsebuck.spice
 .include $ROOT/benches/board.spice
+.include $ROOT/benches/preset_run.spice
 
 * 16 MHz clock to the end of the record
 .include $ROOT/benches/clock.spice
 xclock clock_source clock16
 
-* run at regulation, then park and discharge the output on the board
-.ic v(vout)=1.2 v(vout_esr)=1.2 v(fb)=1.2
 rload vout 0 120
-vdischarge discharge_gate 0 pwl(0 0 9.5u 0 9.6u 1)
+vdischarge discharge_gate 0 pwl(0 0 1.5u 0 1.6u 1)
 sdischarge vout 0 discharge_gate 0 discharge_switch
 .model discharge_switch sw vt=0.5 vh=0.1 ron=0.1 roff=1g
 
-.tran 5n 13u 0 20n
+.tran 5n {t_stop} 0 20n
 
 .control
 set num_threads=1
@@ -26,10 +30,11 @@ save v(vout) i(vsupply) v(xdut.gp) v(supply) v(en) v(pgood)
 save v(xdut.bias_en) v(xdut.cmp_en) v(xdut.drv_en) v(xdut.soft) $seq_req_sync
 save v(avdd) v(clk) v(rst_n) v(xdut.hs) v(xdut.ls) v(xdut.xpulse.ct) $seq_clock $seq_state
 run
+rusage time
 
 * input current once parked and discharged
-meas tran vout_left avg v(vout) from=11u to=13u
-meas tran supply_current avg i(vsupply) from=11u to=13u
+meas tran vout_left avg v(vout) from=2.5u to=4u
+meas tran supply_current avg i(vsupply) from=2.5u to=4u
 let iin_ua = -supply_current * 1e6
 let vout_left_mv = vout_left * 1e3
 print vout_left_mv

@@ -4,6 +4,7 @@
 .param en_start = 1
 .param t_en = 10n
 .param t_off = 1
+.param t_back = 2
 .param vout_start = 1.2
 .param t_load = 50n
 .param t_step = 10u
@@ -30,6 +31,7 @@ set num_threads=1
 save v(vout) v(xdut.gp) v(supply) v(step_mark)
 save v(avdd) v(clk) v(rst_n) v(xdut.hs) v(xdut.ls) v(xdut.xpulse.ct) $seq_clock $seq_state
 run
+rusage time
 
 * converter signals
 let vout = v(vout)

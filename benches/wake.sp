@@ -3,6 +3,7 @@
 .param en_start = 0
 .param t_en = 100n
 .param t_off = 1
+.param t_back = 2
 .param period_guess = {max(30n / iload, 250n)}
 * The record ends 1 us after the 25 us limit plus three periods, at 10 mA and
 * at 100 mA alike (design review L10: the soft valley lies above full load).
@@ -13,12 +14,12 @@
 
 .include $ROOT/benches/clock.spice
 
-* 16 MHz clock, cut off about 0.3 us (five cycles) after PGOOD rises, however
+* 16 MHz clock, cut off about 1.1 us (18 cycles) after PGOOD rises, however
 * late that is; the rest of the record regulates with CLK low
 xclock clock_running clock16
 eclock_stop clock_stop_drive 0 pgood 0 1
 rclock_stop clock_stop_drive clock_stop 2k
-cclock_stop clock_stop 0 200p
+cclock_stop clock_stop 0 800p
 sclock clock_running clock_source 0 clock_stop clock_switch
 .model clock_switch sw vt={-0.5 * vdd} vh={0.05 * vdd} ron=1 roff=1e9
 rclock_hold clock_source 0 1meg
@@ -33,6 +34,7 @@ save v(vout) i(vil) v(xdut.gp) v(supply) v(en) v(pgood)
 save v(xdut.bias_en) v(xdut.cmp_en) v(xdut.drv_en) v(xdut.soft) $seq_req_sync
 save v(avdd) v(clk) v(rst_n) v(xdut.hs) v(xdut.ls) v(xdut.xpulse.ct) $seq_clock $seq_state
 run
+rusage time
 
 * converter signals
 let vout = v(vout)

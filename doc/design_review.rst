@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reviewers who had no part in it and who worked
-concrete cases through it at the worst corner. A second reading of the plan added case S1, the converter runs added S2 and S3, and a review of the first converter added L1 to L10. Each
+concrete cases through it at the worst corner. A second reading of the plan added case S1, the converter runs added S2 and S3, a review of the first converter added L1 to L10, and a review of the corner runs added M1 to M17. Each
 finding below names the failing case, how much it matters, what the plan now does about it, and the
 run that shows the fix. No limit was eased for any of them.
 
@@ -194,3 +194,117 @@ run that shows the fix. No limit was eased for any of them.
        the tt and ff_hot 100 mA records lost their state to latch flips, and the committed wake
        bench stops at 40 minutes, so the own row wake_time_full_load is open.
      - ``wake`` wake_time_us at 100 mA (wake_time_full_load)
+   * - M1
+     - ff_hot, 50 mA, ``steady`` at chgtol=1e-16, gear and trtol=7: in one accepted 0.98 ns step
+       after steps of 2.36 and 4.10 ns the HS latch set with REQ low and eight sequencer
+       flip-flops changed, so the converter stopped after three pulses. ngspice's truncation
+       tolerance grows with each charge's own current, so such a jump passes at trtol=7.
+     - every converter row at ff_hot; periodic_switching everywhere
+     - Every bench runs with ``klu chgtol=1e-16 method=gear trtol=3``, tighter where a count shows
+       a change.
+     - the ``*_state_changes`` and ``*_ls_unarmed`` rows in every converter run
+   * - M2
+     - The sequencer counted the 512-cycle SOFT time-out through the whole soft ramp, so a wake
+       record held about 15 us of clocked converter and took 54 to 82 minutes.
+     - wake rows at every corner; CI time
+     - The clock gate's enable is the rule itself (open only where a flip-flop other than a
+       synchroniser's first stage would change, or a first stage differs from its input), so the
+       gate stays closed while the ramp waits for the first trip. The time-out is gone, BIAS_EN to
+       CMP_EN takes 8 cycles, the trip to PGOOD stays 64.
+     - ``make test-rtl`` and ``make test-gates``: every step length, the gate checked at every
+       clock edge, no gated edge from DRV_EN + 4 to the trip, a REQ fall at 16 phases, EN low in
+       every state; wake rows at every corner
+   * - M3
+     - ``noload`` and ``shutdown`` each ran a whole clocked wake-up for one current figure.
+     - CI time
+     - Both start from the RUN preset with the clock running. ``noload`` parks, wakes with the
+       output charged and measures after PGOOD; ``shutdown`` parks from RUN at 10 mA.
+     - the noload and shutdown step-length rows and currents
+   * - M4
+     - A later machine may have 2 cores while CI keeps 120 minutes.
+     - every landing
+     - Runs as short as their figures allow, the clock only where it counts, and ``.ci/run``
+       prints each bench's CPU, its longest run, stopped runs and the sum. A 2-core machine could
+       not finish this CI in 120 minutes, which stays a known risk.
+     - the run times printed by ``.ci/run``
+   * - M5
+     - One pulse_gen case at tt: Q_P moved 3.7% for each mV in series with the sense pair, and the
+       single W 4 L 0.5 pair with W 1 L 2 mirrors gives Q_P a sigma of 16 to 27%.
+     - vout_accuracy, efficiency with mismatch, wake peak, the model's Q_P
+     - Pair and mirrors sized for at most 1 mV sigma; pulse_charge judged with mismatch samples.
+     - ``pulse_gen`` pulse_charge_mismatch (3 samples at each corner); ``make pulse-charge-mc``
+   * - M6
+     - SW at -0.49 V on the body diode puts 2.47 V across the gate oxide of the zcd replicas and
+       the damper.
+     - reliability and upset
+     - Replicas conduct only while LS is on and are clamped otherwise.
+     - ``zcd`` device_v_max (zcd_device_voltage, at most 1.98 V)
+   * - M7
+     - The kit's cell netlists carry no junction areas and the logic nets no wire load.
+     - every converter row
+     - The cells in use are extracted from the kit's own layouts by Magic at build time, and each
+       logic net gets a wire load by fan-out.
+     - the state counts and wake rows on the extracted cells
+   * - M8
+     - comparator_delay 9.5 ns and zero_cross_delay 19.1 ns against 10 and 20 ns, measured with
+       light loads, a resistor bias and ZEN held high.
+     - comparator_delay, zero_cross_delay
+     - Real fan-out and wire on REQ, ZC and VL, bias from the bias cell, ZEN toggled each pulse,
+       20% margin on both delays.
+     - ``hyst_cmp`` comparator_delay_margin; ``zcd`` zero_cross_delay_margin
+   * - M9
+     - L5 still open in the landed zcd: the mirror switched on ZEN and VL rested low.
+     - negative_current, wake_peak_current
+     - ZC rests low and VL high while disabled or settling; the mirror turns on with CMP_EN.
+     - the zcd settling rows
+   * - M10
+     - The sense-FET sat inside pulse_gen, away from the array, with references through array
+       metal.
+     - hidden Q_P error; LVS of pulse_gen
+     - The sense-FET is one more finger of power_pmos with its own SD port and Kelvin taps of VIN
+       and SW. Until the array is drawn the taps are tied at the array, so no bench can catch a
+       mis-wired tap.
+     - pulse_charge rows
+   * - M11
+     - EN falling while the gate is closed in the wait left the state flip-flop at D=PARK, Q=RAMP,
+       so the converter could switch with EN low; RUN held the count at 64 with D=0.
+     - EN low parks both switches; shutdown_current
+     - The enable is formed from the rule, RUN holds a cleared count and REQ's masked
+       synchroniser settles before the gate closes.
+     - the gate check at every clock edge in ``make test-rtl`` and ``make test-gates``;
+       ``wake_park`` at tt
+   * - M12
+     - 240 CPU minutes for about 50 converter runs leaves under five minutes a run at trtol=3.
+     - the CI budget
+     - CI held to 90 minutes on 8 cores with the sum printed; the cost of one tt ``wake`` and one
+       tt ``steady`` run measured before the run list was fixed.
+     - the run times printed by ``.ci/run``
+   * - M13
+     - With a 16-cycle trip-to-PGOOD count PGOOD would rise with Vout at 1.065 to 1.139 V.
+     - PGOOD is not "high when regulating"
+     - PGOOD stays 64 cycles after the trip, and ``wake`` prints Vout when PGOOD rises.
+     - wake_vout_pgood at every corner
+   * - M14
+     - In a CCM hand-over SW sits at -0.6 to -0.85 V, pulls SZ and O1Z below ground, and puts
+       about 2.5 V from gate to drain on XM2Z each cycle.
+     - device stress on every CCM cycle
+     - Besides gating the replicas from LS, clamp or cascode O1Z and O1V.
+     - ``zcd`` device_v_max through a CCM hand-over and a body-diode decay
+   * - M15
+     - The bias row allowed a 2 us start while the step before CMP_EN is now 0.5 us, and a
+       comparator without bias holds REQ low, which counts as the first trip.
+     - false PGOOD
+     - The bias start is held to 0.25 us at every corner, and the soft valley stays 110 to 180 mA.
+     - bias_start_sequencer; valley_soft
+   * - M16
+     - At the options of M1 the ff_hot 50 mA record regulated at +2.61%, and every nominal record
+       lay above 1.2 V.
+     - vout_accuracy at ff_hot with mismatch
+     - Centre the divider ratio on the spread of nominal Vout over loads and corners.
+     - ``steady`` vout_error_pct, nominal and mismatch
+   * - M17
+     - The bench-time report counted a run stopped at its time-out only to its last file.
+     - hid the cost that M4 and M12 are about
+     - A deck logs its analysis CPU with rusage; a run without it, or as long as its time-out,
+       counts for the bench's whole minutes.
+     - ``make test-measure``; the run times printed by ``.ci/run``

@@ -13,141 +13,133 @@ module sequencer (
   output logic pgood
 );
 
-  localparam int BIAS_CYCLES    = 32;
-  localparam int CMP_CYCLES     = 4;
-  localparam int ARM_CYCLES     = 4;
-  localparam int SOFT_CYCLES    = 2;
-  localparam int PGOOD_CYCLES   = 64;
-  localparam int TIMEOUT_CYCLES = 512;
-  localparam int PARK_CYCLES    = 8;
+  localparam int BIAS_CYCLES  = 8;
+  localparam int CMP_CYCLES   = 4;
+  localparam int ARM_CYCLES   = 4;
+  localparam int SOFT_CYCLES  = 2;
+  localparam int PGOOD_CYCLES = 64;
+  localparam int PARK_CYCLES  = 8;
 
-  typedef enum logic [2:0] {
-    OFF    = 3'd0,
-    BIAS   = 3'd1,
-    CMP    = 3'd2,
-    RAMP   = 3'd3,
-    SETTLE = 3'd4,
-    RUN    = 3'd5,
-    PARK   = 3'd6
-  } state_t;
+  // One count runs through every step, so most steps end on a plain
+  // increment. EN rising clears it, so it starts at 0 in BIAS, passes 8
+  // into CMP and 12 into the soft ramp, arms at 16 and waits there for the
+  // first trip. The trip takes it to 17, SOFT falls at 18, and PGOOD
+  // rises as it comes round to 16 again, 64 cycles after the trip, which
+  // clears it for RUN. EN
+  // falling sets it to 56, and parking wraps it to 0 as the bias goes off.
+  localparam logic [5:0] CMP_AT    = BIAS_CYCLES;
+  localparam logic [5:0] RAMP_AT   = CMP_AT + CMP_CYCLES;
+  localparam logic [5:0] ARMED_AT  = RAMP_AT + ARM_CYCLES;
+  localparam logic [5:0] SOFT_AT   = ARMED_AT + SOFT_CYCLES;
+  localparam logic [5:0] PGOOD_AT  = 6'(ARMED_AT + PGOOD_CYCLES);
+  localparam logic [5:0] PARK_FROM = 6'(64 - PARK_CYCLES);
 
-  state_t     state;
-  logic [9:0] count;
+  // The outputs are the state, read with the synchronised EN:
+  //   OFF     !bias_en
+  //   BIAS    bias_en && !cmp_en        EN high, count 0 to 7
+  //   CMP     cmp_en && !drv_en         EN high, count 8 to 11
+  //   PARK    bias_en && !drv_en        EN low, count 56 to 63
+  //   RAMP    soft_start, count 12 to 16, waits armed at 16
+  //   SETTLE  drv_en && !pgood, not RAMP
+  //   RUN     pgood
+  // Each step's end is decoded only from the count bits that differ within
+  // that step's own range.
   logic [1:0] en_sync;
   logic [1:0] req_sync;
-  logic       gated_clk;
+  logic [5:0] count;
 
-  // run the clock only while a step is unfinished, so that nothing toggles
-  // while parked or while regulating
-  logic busy;
-  assign busy = (en != en_sync[0]) || (en_sync[0] != en_sync[1])
-             || (state == OFF && en_sync[1]) || (state == RUN && !en_sync[1])
-             || (state != OFF && state != RUN);
+  logic en_edge, en_on, off, run, bias_step, cmp_step, park_step;
+  logic ramp, waiting, settle, hold;
+  assign en_edge   = en_sync[1] ^ en_sync[0];
+  assign en_on     = en_sync[1] & !en_edge;
+  assign off       = !bias_en;
+  assign run       = pgood;
+  assign bias_step = bias_en & !cmp_en;
+  assign cmp_step  = cmp_en & !drv_en;
+  assign park_step = bias_en & !drv_en;
+  assign ramp      = soft_start & !(count[4] & (count[1] | count[0]));
+  assign waiting   = ramp & count[4];
+  assign settle    = drv_en & !pgood & !ramp;
+
+  // REQ is read only while the soft ramp waits for the first trip
+  logic req_masked;
+  assign req_masked = req & ramp;
+
+  // next state of every flip-flop after a synchroniser's first stage
+  logic [5:0] count_next;
+  logic       bias_next, cmp_next, drv_next, soft_next, pgood_next;
+  logic       parking, step_done, trip_armed, good;
+
+  // hold the count where the gate is to stay closed
+  // REQ held low counts as the first trip once armed, so a restart with a
+  // charged output still reaches PGOOD
+  assign hold = off | (run & en_on) | (waiting & en_on & req_sync[1]);
+  assign parking = !en_sync[1] & !en_edge & bias_en;
+  assign good    = settle & !soft_start & count == PGOOD_AT;
+
+  always_comb begin
+    if (en_edge)
+      count_next = en_sync[0] ? 6'd0 : PARK_FROM;
+    else if (parking & drv_en)
+      count_next = PARK_FROM;
+    else if (hold)
+      count_next = count;
+    else if (good)
+      count_next = '0;
+    else
+      count_next = count + 1'b1;
+  end
+
+  assign step_done  = count[2] & count[1] & count[0];
+  assign bias_next  = en_on ? (bias_en | off) : (bias_en & !(parking & !drv_en & step_done));
+  assign cmp_next   = en_on ? (cmp_en | (bias_step & step_done))
+                            : (cmp_en & !(parking & !drv_en & step_done));
+  assign trip_armed = cmp_step & count[1] & count[0];
+  assign drv_next   = en_on ? (drv_en | trip_armed) : (drv_en & !parking);
+  assign soft_next  = en_on ? ((soft_start | trip_armed) & !(settle & count == SOFT_AT))
+                            : (soft_start & !parking);
+  assign pgood_next = en_on ? (pgood | good)
+                            : (pgood & !parking);
+
+  // Open the clock gate only where a flip-flop would change: any flip-flop
+  // but a synchroniser's first stage whose next value differs, or a first
+  // stage that differs from its input. With the gate closed every D then
+  // equals its Q, so a late or runt gated edge can only disturb a first
+  // stage, and its second stage resolves it. Per state that is every
+  // counting step, any EN change, the start of BIAS and REQ's synchroniser.
+  logic clock_enable;
+  assign clock_enable =
+      (en ^ en_sync[0]) | en_edge | (req_masked ^ req_sync[0]) | (req_sync[1] ^ req_sync[0])
+    | !hold | (off & en_on);
+
+  logic gated_clk;
 
   clock_gate gate (
     .clk    (clk),
-    .enable (busy),
+    .enable (clock_enable),
     .gclk   (gated_clk)
   );
 
-  // synchronise EN and REQ
-  // REQ is masked once PGOOD is high: nothing in RUN reads it, and a D input
-  // that follows every pulse while the clock is gated costs power for nothing.
+  // register every bit on the gated clock
   always_ff @(posedge gated_clk or negedge rst_n) begin
     if (!rst_n) begin
-      en_sync  <= 2'b00;
-      req_sync <= 2'b00;
-    end else begin
-      en_sync  <= {en_sync[0], en};
-      req_sync <= {req_sync[0], req & cmp_en & !pgood};
-    end
-  end
-
-  // REQ held low counts as the first trip, so that a restart with a charged
-  // output still reaches PGOOD
-  logic trip;
-  assign trip = (count >= ARM_CYCLES) && !req_sync[1];
-
-  // step through bias, comparator, soft start and power good
-  always_ff @(posedge gated_clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state   <= OFF;
-      count   <= '0;
-      bias_en <= 1'b0;
-      cmp_en  <= 1'b0;
-      drv_en  <= 1'b0;
+      en_sync    <= '0;
+      req_sync   <= '0;
+      count      <= '0;
+      bias_en    <= 1'b0;
+      cmp_en     <= 1'b0;
+      drv_en     <= 1'b0;
       soft_start <= 1'b0;
-      pgood   <= 1'b0;
-    end else if (!en_sync[1] && state != OFF && state != PARK) begin
-      state  <= PARK;
-      count  <= '0;
-      drv_en <= 1'b0;
-      soft_start   <= 1'b0;
-      pgood  <= 1'b0;
+      pgood      <= 1'b0;
     end else begin
-      case (state)
-        OFF: begin
-          count <= '0;
-          if (en_sync[1]) begin
-            state   <= BIAS;
-            bias_en <= 1'b1;
-          end
-        end
-
-        BIAS: begin
-          count <= count + 1'b1;
-          if (count >= BIAS_CYCLES - 1) begin
-            state  <= CMP;
-            count  <= '0;
-            cmp_en <= 1'b1;
-          end
-        end
-
-        CMP: begin
-          count <= count + 1'b1;
-          if (count >= CMP_CYCLES - 1) begin
-            state  <= RAMP;
-            count  <= '0;
-            drv_en <= 1'b1;
-            soft_start   <= 1'b1;
-          end
-        end
-
-        RAMP: begin
-          if (count < TIMEOUT_CYCLES - 1)
-            count <= count + 1'b1;
-          else
-            soft_start <= 1'b0;
-          if (trip) begin
-            state <= SETTLE;
-            count <= '0;
-          end
-        end
-
-        SETTLE: begin
-          count <= count + 1'b1;
-          if (count >= SOFT_CYCLES - 1)
-            soft_start <= 1'b0;
-          if (count >= PGOOD_CYCLES - 1) begin
-            state <= RUN;
-            pgood <= 1'b1;
-          end
-        end
-
-        RUN: count <= '0;
-
-        PARK: begin
-          count <= count + 1'b1;
-          if (count >= PARK_CYCLES - 1) begin
-            state   <= OFF;
-            count   <= '0;
-            cmp_en  <= 1'b0;
-            bias_en <= 1'b0;
-          end
-        end
-
-        default: state <= OFF;
-      endcase
+      en_sync    <= {en_sync[0], en};
+      req_sync   <= {req_sync[0], req_masked};
+      count      <= count_next;
+      bias_en    <= bias_next;
+      cmp_en     <= cmp_next;
+      drv_en     <= drv_next;
+      soft_start <= soft_next;
+      pgood      <= pgood_next;
     end
   end
 

@@ -12,7 +12,9 @@ synth -top sequencer -flatten -nofsm
 
 # map registers and latches, then logic
 dfflibmap -liberty $liberty -dont_use *lpflow*
-abc -liberty $liberty -dont_use *lpflow* -dont_use *probe*
+# area-oriented mapping: every transistor of the sequencer costs time at every
+# time point of every converter run
+abc -liberty $liberty -dont_use *lpflow* -dont_use *probe* -script {+strash;dc2;dch,-f;amap;topo}
 hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
 setundef -zero
 opt_clean -purge

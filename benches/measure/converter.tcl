@@ -5,9 +5,11 @@
 # (steady takes PERIODS from a column named periods when it is not given)
 #   steady    whole switching periods at the end of the record
 #   wake      wake-up from the EN edge to the end of the record
-#   noload    input current in the pulse-free window after PGOOD
+#   wake_park wake-up steps, then parking from an EN fall before the trip
+#   noload    parking from RUN, the charged restart, and the input current
+#             in the pulse-free window after PGOOD
 #   step      undershoot and recovery after the load step
-#   shutdown  sequencer steps of a wake-up followed by parking
+#   shutdown  parking from RUN
 # FILE is written by ngspice wrdata with wr_singlescale and wr_vecnames.
 # Every figure is printed as "name = value"; any fault exits 1.
 
@@ -17,7 +19,7 @@ set nominal_vout 1.2
 # blocks of rtl/sequencer.sv. Recount them whenever its cycle constants change.
 set rtl_cycles {
     en_bias    3
-    bias_cmp   32
+    bias_cmp   8
     cmp_drv    4
     trip_soft  2
     trip_pgood 64
@@ -273,15 +275,33 @@ proc cycles {clock start stop} {
     return $count
 }
 
-# Measure each sequencer step in clock cycles against the RTL, from the
-# first EN rise onward. With parking, the first EN fall after PGOOD starts it.
-proc measure_sequence {record parking} {
-    global rtl_cycles arm_edges
+# print step lengths in clock cycles and their difference from the RTL
+proc report_lengths {lengths} {
+    global rtl_cycles
+    foreach {name length} $lengths {
+        figure ${name}_cycles $length
+        figure ${name}_miss [expr {abs($length - [dict get $rtl_cycles $name])}]
+    }
+}
+
+# Measure the wake-up steps in clock cycles from the first EN rise after a
+# time, up to DRV_EN, and with trip set on to the trip, SOFT and PGOOD.
+# Returns the time of the last event measured.
+proc measure_wake_steps {record after trip} {
+    global arm_edges
     set clock [rises $record clk]
-    set en_on [first_after [rises $record en] -Inf "EN never rises"]
+    set en_on [first_after [rises $record en] $after "EN never rises"]
     set bias_on [first_after [rises $record bias_en] $en_on "BIAS_EN does not rise after EN"]
     set cmp_on [first_after [rises $record cmp_en] $bias_on "CMP_EN does not rise after BIAS_EN"]
     set drv_on [first_after [rises $record drv_en] $cmp_on "DRV_EN does not rise after CMP_EN"]
+    set lengths [list \
+        en_bias [cycles $clock $en_on $bias_on] \
+        bias_cmp [cycles $clock $bias_on $cmp_on] \
+        cmp_drv [cycles $clock $cmp_on $drv_on]]
+    if {!$trip} {
+        report_lengths $lengths
+        return $drv_on
+    }
 
     # find the trip edge, reading REQ_SYNC just before each clock edge
     set raised [lsearch -sorted -real -bisect $clock $drv_on]
@@ -296,25 +316,27 @@ proc measure_sequence {record parking} {
     if {$trip_edge eq ""} {fail "REQ_SYNC is never low at an armed clock edge after DRV_EN"}
     set soft_off [first_after [falls $record soft] $trip_edge "SOFT does not fall after the trip edge"]
     set pgood_on [first_after [rises $record pgood] $trip_edge "PGOOD does not rise after the trip edge"]
-
-    set lengths [list \
-        en_bias [cycles $clock $en_on $bias_on] \
-        bias_cmp [cycles $clock $bias_on $cmp_on] \
-        cmp_drv [cycles $clock $cmp_on $drv_on] \
+    lappend lengths \
         trip_soft [cycles $clock $trip_edge $soft_off] \
-        trip_pgood [cycles $clock $trip_edge $pgood_on]]
-    if {$parking} {
-        set en_off [first_after [falls $record en] $pgood_on "EN does not fall after PGOOD"]
-        set drv_off [first_after [falls $record drv_en] $en_off "DRV_EN does not fall after EN"]
-        set bias_off [first_after [falls $record bias_en] $drv_off "BIAS_EN does not fall after DRV_EN"]
-        lappend lengths en_park [cycles $clock $en_off $drv_off] park_bias [cycles $clock $drv_off $bias_off]
-    }
+        trip_pgood [cycles $clock $trip_edge $pgood_on]
+    report_lengths $lengths
+    return $pgood_on
+}
 
-    foreach {name length} $lengths {
-        figure ${name}_cycles $length
-        figure ${name}_miss [expr {abs($length - [dict get $rtl_cycles $name])}]
-    }
+# Measure the parking from the first EN fall after a time, with DRV_EN
+# falling while it drives, and return when the bias went off.
+proc measure_park_steps {record after} {
+    set clock [rises $record clk]
+    set en_off [first_after [falls $record en] $after "EN does not fall"]
+    set drv_off [first_after [falls $record drv_en] $en_off "DRV_EN does not fall after EN"]
+    set bias_off [first_after [falls $record bias_en] $drv_off "BIAS_EN does not fall after DRV_EN"]
+    report_lengths [list en_park [cycles $clock $en_off $drv_off] park_bias [cycles $clock $drv_off $bias_off]]
+    return $bias_off
+}
+
+proc measure_ends {record} {
     figure pgood_end [dict get $record final pgood]
+    figure bias_end [dict get $record final bias_en]
 }
 
 proc measure_steady {record periods} {
@@ -357,6 +379,7 @@ proc measure_steady {record periods} {
 }
 
 proc measure_wake {record} {
+    global nominal_vout
     set times [dict get $record time]
     set vout [column $record vout]
     set start [first_after [rises $record en] -Inf "EN never rises"]
@@ -374,15 +397,21 @@ proc measure_wake {record} {
     lassign [window_stats $times $vout $start [lindex $times end]] mean vout_peak
     lassign [window_stats $times [column $record il] $start [lindex $times end]] mean il_peak
 
+    # output when PGOOD first rises
+    set good [first_after [rises $record pgood] $start "PGOOD never rises"]
+    set index [lsearch -sorted -real -bisect $times $good]
+    set vout_good [value_at $times $vout $index $good]
+
     figure wake_time_us [expr {($settled - $start) * 1e6}]
+    figure vout_pgood_v $vout_good
+    figure vout_pgood_error_pct [expr {abs($vout_good - $nominal_vout) / $nominal_vout * 100}]
     figure vout_final_v $final
     figure vout_peak_v $vout_peak
     figure il_peak_ma [expr {$il_peak * 1e3}]
 }
 
-proc measure_noload {record} {
+proc measure_noload {record good} {
     set times [dict get $record time]
-    set good [first_after [rises $record pgood] -Inf "PGOOD never rises"]
     set start [expr {$good + 1e-6}]
     set stop [lindex $times end]
     if {$stop - $start < 2e-6} {fail "the window after PGOOD is shorter than 2 us"}
@@ -430,12 +459,21 @@ switch -- $mode {
     wake {
         set record [read_record $path {vout il} [concat $state_columns $sequence_columns hs]]
         measure_wake $record
-        measure_sequence $record 0
+        measure_wake_steps $record -Inf 1
+        measure_ends $record
+    }
+    wake_park {
+        set record [read_record $path {} [concat $state_columns $sequence_columns]]
+        set driving [measure_wake_steps $record -Inf 0]
+        measure_park_steps $record $driving
+        measure_ends $record
     }
     noload {
         set record [read_record $path iin [concat $state_columns $sequence_columns hs]]
-        measure_noload $record
-        measure_sequence $record 0
+        set parked [measure_park_steps $record -Inf]
+        set good [measure_wake_steps $record $parked 1]
+        measure_noload $record $good
+        measure_ends $record
     }
     step {
         set record [read_record $path vout [concat $state_columns hs step]]
@@ -443,8 +481,9 @@ switch -- $mode {
     }
     shutdown {
         set record [read_record $path {} [concat $state_columns $sequence_columns]]
-        measure_sequence $record 1
+        measure_park_steps $record -Inf
+        measure_ends $record
     }
-    default {fail "usage: converter.tcl steady|wake|noload|step|shutdown FILE \[PERIODS\]"}
+    default {fail "usage: converter.tcl steady|wake|wake_park|noload|step|shutdown FILE \[PERIODS\]"}
 }
 measure_state $record

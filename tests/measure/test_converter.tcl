@@ -96,45 +96,67 @@ proc after_edge {n} {
     return [expr {[edge $n] + 2.5e-9}]
 }
 
-# Sequencer columns for a wake-up with the given step lengths in clock
-# cycles, as a dict of specs. EN rises 40 ns after edge 15, between a
-# falling and a rising clock edge. req_fall is the edge after DRV_EN after
-# which REQ_SYNC falls (negative: low from the start). With park set, EN
-# falls 10 edges after PGOOD and the parking follows.
+# Sequencer columns with the given step lengths in clock cycles, as a dict
+# of specs. With run set the record starts in RUN (EN, BIAS_EN, CMP_EN,
+# DRV_EN and PGOOD high), EN falls 40 ns after edge 5 and the parking
+# follows. With wake set, EN rises 40 ns after edge 15 (or 10 edges after
+# the parking), between a falling and a rising clock edge, and the wake-up
+# follows. req_fall is the edge after DRV_EN after which REQ_SYNC falls
+# (negative: low from the start). With wait_park set, EN falls that many
+# edges after DRV_EN, before the trip, and the parking follows.
 proc sequence_columns {settings} {
     global sequencer_node
     set options [dict merge {
-        en_bias 3 bias_cmp 32 cmp_drv 4 req_fall -1 trip_soft 2 trip_pgood 64
-        park 0 en_park 3 park_bias 8 edges 330 strays {} soft_early 0 pgood_drop 0
-        pulses {normal normal}
+        en_bias 3 bias_cmp 8 cmp_drv 4 req_fall -1 trip_soft 2 trip_pgood 64
+        run 0 wake 1 wait_park 0 en_park 3 park_bias 8 edges 200 strays {} soft_early 0
+        pgood_drop 0 pulses {normal normal}
     } $settings]
     dict with options {}
 
+    set high [expr {$run ? 1 : 0}]
+    foreach name {en bias_en cmp_en drv_en soft pgood} {set $name {}}
+    set count {}
     set en_edge 15
-    set bias [expr {$en_edge + $en_bias}]
-    set cmp [expr {$bias + $bias_cmp}]
-    set drv [expr {$cmp + $cmp_drv}]
-    set trip [expr {max($drv + 5, $drv + $req_fall + 1)}]
-
-    set en [list [expr {[edge $en_edge] + 40e-9}]]
-    set bias_en [list [after_edge $bias]]
-    set cmp_en [list [after_edge $cmp]]
-    set drv_en [list [after_edge $drv]]
-    set soft [list [after_edge $drv]]
-    if {$soft_early} {
-        lappend soft [after_edge [expr {$drv + 3}]]
-    } else {
-        lappend soft [after_edge [expr {$trip + $trip_soft}]]
-    }
-    set pgood [list [after_edge [expr {$trip + $trip_pgood}]]]
-    if {$pgood_drop} {lappend pgood [after_edge [expr {$trip + $trip_pgood + 4}]]}
-    if {$park} {
-        set off [expr {$trip + $trip_pgood + 10}]
+    if {$run} {
+        set off 5
         lappend en [expr {[edge $off] + 40e-9}]
         lappend drv_en [after_edge [expr {$off + $en_park}]]
         lappend pgood [after_edge [expr {$off + $en_park}]]
         lappend bias_en [after_edge [expr {$off + $en_park + $park_bias}]]
         lappend cmp_en [after_edge [expr {$off + $en_park + $park_bias}]]
+        set en_edge [expr {$off + $en_park + $park_bias + 10}]
+    }
+    set drv -1000
+    set trip -1000
+    if {$wake} {
+        set bias [expr {$en_edge + $en_bias}]
+        set cmp [expr {$bias + $bias_cmp}]
+        set drv [expr {$cmp + $cmp_drv}]
+        lappend en [expr {[edge $en_edge] + 40e-9}]
+        lappend bias_en [after_edge $bias]
+        lappend cmp_en [after_edge $cmp]
+        lappend drv_en [after_edge $drv]
+        lappend soft [after_edge $drv]
+        if {$wait_park} {
+            set off [expr {$drv + $wait_park}]
+            lappend en [expr {[edge $off] + 40e-9}]
+            lappend drv_en [after_edge [expr {$off + $en_park}]]
+            lappend soft [after_edge [expr {$off + $en_park}]]
+            lappend bias_en [after_edge [expr {$off + $en_park + $park_bias}]]
+            lappend cmp_en [after_edge [expr {$off + $en_park + $park_bias}]]
+        } else {
+            set trip [expr {max($drv + 5, $drv + $req_fall + 1)}]
+            if {$soft_early} {
+                lappend soft [after_edge [expr {$drv + 3}]]
+            } else {
+                lappend soft [after_edge [expr {$trip + $trip_soft}]]
+            }
+            lappend pgood [after_edge [expr {$trip + $trip_pgood}]]
+            if {$pgood_drop} {lappend pgood [after_edge [expr {$trip + $trip_pgood + 4}]]}
+        }
+
+        # a count bit that toggles at every clocked edge of the bias step
+        for {set n $bias} {$n < $cmp} {incr n} {lappend count [after_edge [expr {$n + 1}]]}
     }
     if {$req_fall < 0} {
         set req_sync [list logic 0 {}]
@@ -146,15 +168,11 @@ proc sequence_columns {settings} {
     set clock {}
     for {set n 0} {$n <= $edges} {incr n} {lappend clock [edge $n] [expr {[edge $n] + 30e-9}]}
 
-    # a count bit that toggles at every clocked edge of the bias step
-    set count {}
-    for {set n $bias} {$n < $cmp} {incr n} {lappend count [after_edge [expr {$n + 1}]]}
-
     # pulses after DRV_EN: HS set, the trip 15 ns later, LS set after HS ends
     set hs_set {}
     set trip_toggles {}
     set ls_set {}
-    set start [expr {[edge [expr {$drv + 2}]] + 10e-9}]
+    set start [expr {[edge [expr {max($drv, 0) + 2}]] + 10e-9}]
     foreach kind $pulses {
         lappend hs_set $start [expr {$start + 20e-9}]
         if {$kind eq "normal"} {lappend trip_toggles [expr {$start + 15e-9}] [expr {$start + 25e-9}]}
@@ -167,35 +185,26 @@ proc sequence_columns {settings} {
         clk [list logic 0 $clock] \
         gclk [list logic 0 $clock] \
         rst_n {logic 0 48.75e-9} \
-        en [list logic 0 $en] \
-        bias_en [list logic 0 $bias_en] \
-        cmp_en [list logic 0 $cmp_en] \
-        drv_en [list logic 0 $drv_en] \
+        en [list logic $high $en] \
+        bias_en [list logic $high $bias_en] \
+        cmp_en [list logic $high $cmp_en] \
+        drv_en [list logic $high $drv_en] \
         soft [list logic 0 $soft] \
-        pgood [list logic 0 $pgood] \
+        pgood [list logic $high $pgood] \
         req_sync $req_sync \
         hs_set [list logic 0 $hs_set] \
         trip [list logic 0 $trip_toggles] \
         ls_set [list logic 0 $ls_set] \
-        ${sequencer_node}state_0) [list volts 0 $bias_en 1.8] \
+        ${sequencer_node}state_0) [list volts $high $bias_en 1.8] \
         ${sequencer_node}count_0) [list volts 0 $count 1.8] \
         ${sequencer_node}en_sync_1) [list volts 0 [lsort -real $strays] 1.8]]
 }
 
-# time of the last edge a shutdown record needs, with margin
-proc shutdown_stop {settings} {
-    set options [dict merge {en_bias 3 bias_cmp 32 cmp_drv 4 req_fall -1 trip_pgood 64 en_park 3 park_bias 8} $settings]
-    dict with options {}
-    set drv [expr {15 + $en_bias + $bias_cmp + $cmp_drv}]
-    set trip [expr {max($drv + 5, $drv + $req_fall + 1)}]
-    return [edge [expr {$trip + $trip_pgood + 10 + $en_park + $park_bias + 6}]]
-}
-
-# run shutdown on a record of the given settings and changes to its columns
+# run shutdown on a record that parks from RUN, with changes to its columns
 proc run_shutdown {name settings {changes {}}} {
-    set settings [dict merge [dict create park 1] $settings]
+    set settings [dict merge [dict create run 1 wake 0 edges 40] $settings]
     set columns [dict merge [sequence_columns $settings] $changes]
-    set rows [sample_rows [shutdown_stop $settings] $columns]
+    set rows [sample_rows [edge 40] $columns]
     return [run shutdown [write_record $name [header $columns] $rows]]
 }
 
@@ -347,7 +356,15 @@ check "wake: peak 1.25 V" {[near $figures vout_peak_v 1.25 0.001]}
 check "wake: coil peak 300 mA" {[near $figures il_peak_ma 300.0 0.5]}
 # 1.25 - 0.05 (t - 5) / 4 leaves the 2 % band (1.224 V) at t = 7.08 us
 check "wake: 6.08 us from EN" {[near $figures wake_time_us 6.08 0.05]}
-foreach {name cycles} {en_bias 3 bias_cmp 32 cmp_drv 4 trip_soft 2 trip_pgood 64} {
+# PGOOD rises 2.5 ns after edge 99 (15 + 3 + 8 + 4 + 5 + 64), 5.1 us after
+# EN at edge 15 + 40 ns, where the record's Vout falls as 1.25 - 0.05 (t -
+# 4 us) / 4 us from EN
+set good [expr {(99 - 15) * 62.5e-9 + 2.5e-9 - 40e-9}]
+set expected [expr {1.25 - 0.05 * ($good - 4e-6) / 4e-6}]
+check "wake: Vout at PGOOD [format %.4f $expected] V" {[near $figures vout_pgood_v $expected 1e-4]}
+check "wake: Vout at PGOOD off by [format %.3f [expr {($expected - 1.2) / 0.012}]] %" \
+    {[near $figures vout_pgood_error_pct [expr {abs($expected - 1.2) / 0.012}] 0.01]}
+foreach {name cycles} {en_bias 3 bias_cmp 8 cmp_drv 4 trip_soft 2 trip_pgood 64} {
     check "wake at the RTL lengths: $name $cycles cycles, miss 0" \
         {[near $figures ${name}_cycles $cycles 0] && [near $figures ${name}_miss 0 0]}
 }
@@ -357,8 +374,8 @@ check "wake: no state changes" {[near $figures state_changes 0 0]}
 check "wake: every LS armed" {[near $figures ls_unarmed 0 0]}
 
 # wake with lengths off the RTL, each different, and PGOOD low again at the end
-set figures [run_wake wake_off.dat {en_bias 2 bias_cmp 29 cmp_drv 5 trip_soft 3 trip_pgood 62 pgood_drop 1 pulses {normal notrip}}]
-foreach {name cycles miss} {en_bias 2 1 bias_cmp 29 3 cmp_drv 5 1 trip_soft 3 1 trip_pgood 62 2} {
+set figures [run_wake wake_off.dat {en_bias 2 bias_cmp 5 cmp_drv 5 trip_soft 3 trip_pgood 62 pgood_drop 1 pulses {normal notrip}}]
+foreach {name cycles miss} {en_bias 2 1 bias_cmp 5 3 cmp_drv 5 1 trip_soft 3 1 trip_pgood 62 2} {
     check "wake off the RTL: $name $cycles cycles, miss $miss" \
         {[near $figures ${name}_cycles $cycles 0] && [near $figures ${name}_miss $miss 0]}
 }
@@ -394,25 +411,57 @@ foreach name {req_sync clk soft} {
     check "wake without a $name column fails" {[fails [run wake [write_record wake_column.dat $reduced $smaller]]]}
 }
 
-# noload: PGOOD near 7.7 us, 30 uA from 0.5 us after it, a pulse before it only
+# noload: parking from RUN, the charged restart, 30 uA from 0.5 us after
+# PGOOD, a pulse before it only
 puts "noload"
-proc noload_columns {pulse_at} {
-    set columns [sequence_columns {}]
-    set good [lindex [dict get $columns pgood] 2 0]
+proc noload_columns {settings pulse_at} {
+    set columns [sequence_columns [dict merge {run 1} $settings]]
+    set good [lindex [dict get $columns pgood] 2 end]
     dict set columns iin [list value [list t "expr {\$t > $good + 0.5e-6 ? 30e-6 : 5e-3}"]]
-    dict set columns hs [list logic 0 [list 0.50125e-6 0.70125e-6 $pulse_at [expr {$pulse_at + 0.2e-6}]]]
+    dict set columns hs [list logic 0 [list 0.10125e-6 0.30125e-6 $pulse_at [expr {$pulse_at + 0.2e-6}]]]
     return $columns
 }
-set columns [noload_columns 3.00125e-6]
+set columns [noload_columns {} 3.00125e-6]
 set figures [run noload [write_record noload.dat [header $columns] [sample_rows 12e-6 $columns]]]
 check "noload: 30 uA" {[near $figures iin_ua 30.0 0.01]}
-check "noload at the RTL lengths: bias_cmp 32 cycles, miss 0" {[near $figures bias_cmp_cycles 32 0] && [near $figures bias_cmp_miss 0 0]}
-check "noload: trip_pgood 64 cycles, miss 0" {[near $figures trip_pgood_cycles 64 0] && [near $figures trip_pgood_miss 0 0]}
-check "noload: PGOOD high at the end" {[near $figures pgood_end 1 0]}
+foreach {name cycles} {en_park 3 park_bias 8 en_bias 3 bias_cmp 8 cmp_drv 4 trip_soft 2 trip_pgood 64} {
+    check "noload at the RTL lengths: $name $cycles cycles, miss 0" \
+        {[near $figures ${name}_cycles $cycles 0] && [near $figures ${name}_miss 0 0]}
+}
+check "noload: PGOOD and BIAS_EN high at the end" {[near $figures pgood_end 1 0] && [near $figures bias_end 1 0]}
 check "noload: no state changes" {[near $figures state_changes 0 0]}
-set columns [noload_columns 10.00125e-6]
+set columns [noload_columns {en_park 2 park_bias 10 bias_cmp 9} 3.00125e-6]
+set figures [run noload [write_record noload_off.dat [header $columns] [sample_rows 12e-6 $columns]]]
+foreach {name cycles miss} {en_park 2 1 park_bias 10 2 bias_cmp 9 1} {
+    check "noload off the RTL: $name $cycles cycles, miss $miss" \
+        {[near $figures ${name}_cycles $cycles 0] && [near $figures ${name}_miss $miss 0]}
+}
+set columns [noload_columns {} 10.00125e-6]
 set path [write_record noload_pulse.dat [header $columns] [sample_rows 12e-6 $columns]]
 check "noload with a pulse in the window fails" {[fails [run noload $path]]}
+set columns [noload_columns {wake 0} 3.00125e-6]
+set path [write_record noload_asleep.dat [header $columns] [sample_rows 12e-6 $columns]]
+check "noload without the restart fails" {[fails [run noload $path]]}
+
+# wake_park: EN falls 20 edges after DRV_EN, before the trip
+puts "wake_park"
+proc run_wake_park {name settings {changes {}}} {
+    set columns [dict merge [sequence_columns [dict merge {wait_park 20 edges 80} $settings]] $changes]
+    return [run wake_park [write_record $name [header $columns] [sample_rows [edge 80] $columns]]]
+}
+set figures [run_wake_park wake_park.dat {}]
+foreach {name cycles} {en_bias 3 bias_cmp 8 cmp_drv 4 en_park 3 park_bias 8} {
+    check "wake_park at the RTL lengths: $name $cycles cycles, miss 0" \
+        {[near $figures ${name}_cycles $cycles 0] && [near $figures ${name}_miss 0 0]}
+}
+check "wake_park: no trip figures" {![dict exists $figures trip_soft_cycles]}
+check "wake_park: PGOOD and BIAS_EN low at the end" {[near $figures pgood_end 0 0] && [near $figures bias_end 0 0]}
+set figures [run_wake_park wake_park_off.dat {en_park 5 park_bias 7}]
+foreach {name cycles miss} {en_park 5 2 park_bias 7 1} {
+    check "wake_park off the RTL: $name $cycles cycles, miss $miss" \
+        {[near $figures ${name}_cycles $cycles 0] && [near $figures ${name}_miss $miss 0]}
+}
+check "wake_park without the EN fall fails" {[fails [run_wake_park wake_park_en.dat {wait_park 0 edges 180}]]}
 
 # step: 40 mV dip at 5.5 us, back inside 1 % (12 mV) at 6.9 us
 puts "step"
@@ -446,32 +495,33 @@ check "step: every LS armed" {[near $figures ls_unarmed 0 0]}
 set figures [run step [write_record step_stray.dat $columns [step_rows {5.205e-6}]]]
 check "step with one unclocked change: 1" {[near $figures state_changes 1 0]}
 
-# shutdown: the wake-up steps and the parking
+# shutdown: parking from RUN
 puts "shutdown"
 set figures [run_shutdown shutdown.dat {}]
 check "shutdown: exit 0" {[dict get $figures exit] == 0}
-foreach {name cycles} {en_bias 3 bias_cmp 32 cmp_drv 4 trip_soft 2 trip_pgood 64 en_park 3 park_bias 8} {
+foreach {name cycles} {en_park 3 park_bias 8} {
     check "shutdown at the RTL lengths: $name $cycles cycles, miss 0" \
         {[near $figures ${name}_cycles $cycles 0] && [near $figures ${name}_miss 0 0]}
 }
-check "shutdown: PGOOD low at the end" {[near $figures pgood_end 0 0]}
+check "shutdown: no wake-up figures" {![dict exists $figures en_bias_cycles]}
+check "shutdown: PGOOD and BIAS_EN low at the end" {[near $figures pgood_end 0 0] && [near $figures bias_end 0 0]}
 check "shutdown: no state changes" {[near $figures state_changes 0 0]}
 check "shutdown: every LS armed" {[near $figures ls_unarmed 0 0]}
 check "shutdown: no current figure" {![dict exists $figures iin_ua]}
 
-set figures [run_shutdown shutdown_off.dat {en_park 4 park_bias 6 bias_cmp 33}]
-foreach {name cycles miss} {en_park 4 1 park_bias 6 2 bias_cmp 33 1} {
+set figures [run_shutdown shutdown_off.dat {en_park 4 park_bias 6}]
+foreach {name cycles miss} {en_park 4 1 park_bias 6 2} {
     check "shutdown off the RTL: $name $cycles cycles, miss $miss" \
         {[near $figures ${name}_cycles $cycles 0] && [near $figures ${name}_miss $miss 0]}
 }
 
-check "shutdown without an EN fall fails" {[fails [run_shutdown shutdown_en.dat {park 0 edges 260}]]}
-set figures [run_shutdown shutdown_bias.dat {} [dict create bias_en [list logic 0 [list [after_edge 18]]]]]
+check "shutdown without an EN fall fails" {[fails [run_shutdown shutdown_en.dat {} {en {logic 1 {}}}]]}
+set figures [run_shutdown shutdown_bias.dat {} {bias_en {logic 1 {}}}]
 check "shutdown without a BIAS_EN fall fails" {[fails $figures]}
 
 # state changes against the gated clock (edges at 1.25 ns + n 62.5 ns, high
 # for 30 ns) and RST_N (high from 48.75 ns)
-set clocked [edge 100]
+set clocked [edge 30]
 foreach {label strays expected} {
     "a change 2.5 ns after a clock edge" {[expr {$clocked + 2.5e-9}]} 0
     "a change 5 ns after a clock edge" {[expr {$clocked + 5e-9}]} 1
@@ -494,8 +544,8 @@ set figures [run_shutdown avdd.dat {} $changes]
 check "shutdown, AVDD falling under a flip-flop at 0.85 V: state_changes 1" {[near $figures state_changes 1 0]}
 
 # missing state columns and a garbled flip-flop value fail
-set columns [sequence_columns {park 1}]
-set rows [sample_rows [shutdown_stop {}] $columns]
+set columns [sequence_columns {run 1 wake 0 edges 40}]
+set rows [sample_rows [edge 40] $columns]
 foreach name {gclk rst_n avdd hs_set ls_set trip} {
     lassign [drop_column [header $columns] $rows $name] reduced smaller
     check "shutdown without a $name column fails" {[fails [run shutdown [write_record state_column.dat $reduced $smaller]]]}

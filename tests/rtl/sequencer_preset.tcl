@@ -185,7 +185,7 @@ proc write_deck {name preset folder} {
     foreach file $model_files {
         puts $out ".include [file join $env(PDK_ROOT) $file]"
     }
-    puts $out ".option seed=1 klu chgtol=1e-16\n.temp 27\n.param vdd=$vdd"
+    puts $out ".option seed=1 klu chgtol=1e-16 method=gear trtol=3\n.temp 27\n.param vdd=$vdd"
     puts $out ".include [file join $env(PDK_ROOT) $kit_cells]"
     puts $out ".include [file join $synth sequencer.spice]"
     puts $out "\n* the chip's pins around its sequencer, REQ held low"
