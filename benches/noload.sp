@@ -7,7 +7,7 @@
 .param t_off = 0.3u
 .param t_back = 2.3u
 .param vout_start = 1.22
-.param t_stop = 10.5u
+.param t_stop = 11u
 
 .include $ROOT/spice/ourpulsebuck.spice
 .include $ROOT/benches/board.spice

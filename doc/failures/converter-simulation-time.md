@@ -19,11 +19,11 @@ about 2,000 time points per microsecond.
 - Damped on-chip decoupling at the top level: 100 pF on AVDD and 400 pF on VIN, each in series
   with a metal resistor near the characteristic impedance of its bond loop. This halved the points.
 - Benches use `.tran 5n ... 0 20n`.
-- The sequencer gates its clock while regulating, not only while parked.
+- The sequencer gates its clock wherever no flip-flop would change.
 - `klu` for every simulation, which halves the factor time. Kit latches changing state without
   a clock (latch-state-flips.md) happen with the sparse solver too.
 
 `abstol=1e-9 chgtol=1e-13` cut the points of a clocked idle run by about 2.5 times, but the kit
-flip-flops then missed captures (see the sequencer note), and `bypass=1` with those tolerances
-froze the clock gate. Neither is used. `trtol=1`, which the flip-flops need, costs about five
-times the CPU and is not set either, so a converter run stays long; the README gives its CPU time.
+flip-flops then missed captures, and `bypass=1` made a tt 50 mA record 2.5 times slower. Neither
+is used. Every bench now runs at trtol=3 (latch-state-flips.md), and the sequencer was cut to 836
+transistors (sequencer-wake-cpu.md); the run-time report of `.ci/run` gives each run's CPU.
