@@ -11,12 +11,12 @@ xdivider FB SW VREF REF MID AVSS divider
 xcomparator AVDD AVSS MID REF CMP_EN IB_CMP REQ hyst_cmp
 
 * cycle control
-xpulse AVDD AVSS VIN SW GP REQ DRV_EN SOFT ZC VL IB_PG HS LS ZEN IDLE pulse_gen
+xpulse AVDD AVSS VIN SW GP REQ DRV_EN SOFT ZC VL IB_PG HS LS ZEN IDLE SD VIN_SENSE SW_SENSE pulse_gen
 xzero AVDD AVSS SW PGND ZEN SOFT IB_ZCD ZC VL zcd
 
 * power stage
 xdriver VIN PGND HS LS DRV_EN GP GN driver
-xhigh VIN SW GP power_pmos
+xhigh VIN SW GP SD VIN_SENSE SW_SENSE power_pmos
 xlow PGND SW GN power_nmos
 xdamper AVDD AVSS SW FB IDLE damper
 

@@ -20,8 +20,12 @@ C {devices/opin.sym} -400 -30 0 0 {name=p11 lab=HS}
 C {devices/opin.sym} -400 -10 0 0 {name=p12 lab=LS}
 C {devices/opin.sym} -400 10 0 0 {name=p13 lab=ZEN}
 C {devices/opin.sym} -400 30 0 0 {name=p14 lab=IDLE}
+C {devices/iopin.sym} -400 50 0 0 {name=p15 lab=SD}
+C {devices/iopin.sym} -400 70 0 0 {name=p16 lab=VIN_SENSE}
+C {devices/iopin.sym} -400 90 0 0 {name=p17 lab=SW_SENSE}
+T {SW is not used inside: the pair reads SW_SENSE at the array.} -400 120 0 0 0.2 0.2 {}
 T {bias (2 uA in)} 0 -90 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPR W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPR W=2 L=8 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -29,8 +33,8 @@ C {devices/lab_pin.sym} 20 -30 0 0 {name=l1 sel=true lab=AVDD}
 C {devices/lab_pin.sym} 20 30 0 0 {name=l2 sel=true lab=IBIAS}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l3 sel=true lab=IBIAS}
 C {devices/lab_pin.sym} 20 0 0 0 {name=l4 sel=true lab=AVDD}
-T {W1 L2: 2 uA diode} 50 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPN W=1 L=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {W2 L8 x4: 2 uA diode, long L for mirror matching} 50 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MPN W=2 L=8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -38,8 +42,8 @@ C {devices/lab_pin.sym} 320 -30 0 0 {name=l5 sel=true lab=AVDD}
 C {devices/lab_pin.sym} 320 30 0 0 {name=l6 sel=true lab=NB}
 C {devices/lab_pin.sym} 280 0 0 0 {name=l7 sel=true lab=IBIAS}
 C {devices/lab_pin.sym} 320 0 0 0 {name=l8 sel=true lab=AVDD}
-T {2 uA to NMOS diode} 350 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNR W=1 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {0.5 uA to the NMOS diode, one finger of MPR} 350 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNR W=2 L=16 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -47,8 +51,8 @@ C {devices/lab_pin.sym} 620 -30 0 0 {name=l9 sel=true lab=NB}
 C {devices/lab_pin.sym} 620 30 0 0 {name=l10 sel=true lab=AVSS}
 C {devices/lab_pin.sym} 580 0 0 0 {name=l11 sel=true lab=NB}
 C {devices/lab_pin.sym} 620 0 0 0 {name=l12 sel=true lab=AVSS}
-T {W1 L2 diode} 650 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MNA W=1 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+T {W2 L16 diode at 0.5 uA, area for matching} 650 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MNA W=2 L=16 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -56,8 +60,8 @@ C {devices/lab_pin.sym} 920 -30 0 0 {name=l13 sel=true lab=NA}
 C {devices/lab_pin.sym} 920 30 0 0 {name=l14 sel=true lab=AVSS}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l15 sel=true lab=NB}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l16 sel=true lab=AVSS}
-T {4 uA pair bias} 950 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNB W=1 L=2 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+T {1 uA to MA while sensing} 950 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 0 0 0 {name=MNB W=2 L=16 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -65,8 +69,8 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l17 sel=true lab=NBB}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l18 sel=true lab=AVSS}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l19 sel=true lab=NB}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l20 sel=true lab=AVSS}
-T {4 uA pair bias} 1250 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MPK W=1 L=2 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
+T {1 uA, always on: MB while sensing, else MA} 1250 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1500 0 0 0 {name=MPK W=2 L=8 nf=1 mult=2 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -74,7 +78,7 @@ C {devices/lab_pin.sym} 1520 -30 0 0 {name=l21 sel=true lab=AVDD}
 C {devices/lab_pin.sym} 1520 30 0 0 {name=l22 sel=true lab=PK}
 C {devices/lab_pin.sym} 1480 0 0 0 {name=l23 sel=true lab=IBIAS}
 C {devices/lab_pin.sym} 1520 0 0 0 {name=l24 sel=true lab=AVDD}
-T {4 uA: returns MA bias to C_T} 1550 -10 0 0 0.2 0.2 {}
+T {1 uA: returns MA bias to C_T} 1550 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 150 0 0 {name=MSA W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -100,34 +104,34 @@ C {devices/lab_pin.sym} 1520 120 0 0 {name=l33 sel=true lab=PK}
 C {devices/lab_pin.sym} 1520 180 0 0 {name=l34 sel=true lab=CT}
 C {devices/lab_pin.sym} 1480 150 0 0 {name=l35 sel=true lab=SENSE_B}
 C {devices/lab_pin.sym} 1520 150 0 0 {name=l36 sel=true lab=AVDD}
-T {sense FET, drain held at SW} 0 310 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 400 0 0 {name=MS W=7 L=0.35 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1200 250 0 0 {name=MSI W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 370 0 0 {name=l37 sel=true lab=VIN}
-C {devices/lab_pin.sym} 20 430 0 0 {name=l38 sel=true lab=SD}
-C {devices/lab_pin.sym} -20 400 0 0 {name=l39 sel=true lab=GP}
-C {devices/lab_pin.sym} 20 400 0 0 {name=l40 sel=true lab=VIN}
-T {one power PMOS unit, K = 2000} 50 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MA W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 1220 220 0 0 {name=l180 sel=true lab=VC}
+C {devices/lab_pin.sym} 1220 280 0 0 {name=l181 sel=true lab=NBB}
+C {devices/lab_pin.sym} 1180 250 0 0 {name=l182 sel=true lab=SENSE_B}
+C {devices/lab_pin.sym} 1220 250 0 0 {name=l183 sel=true lab=AVSS}
+T {steers MNB to MA while not sensing} 1250 240 0 0 0.2 0.2 {}
+T {sense pair: SD held at SW_SENSE} 0 310 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 400 0 0 {name=MA W=8 L=4 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {devices/lab_pin.sym} 320 370 0 0 {name=l41 sel=true lab=SD}
 C {devices/lab_pin.sym} 320 430 0 0 {name=l42 sel=true lab=VC}
 C {devices/lab_pin.sym} 280 400 0 0 {name=l43 sel=true lab=VC}
-C {devices/lab_pin.sym} 320 400 0 0 {name=l44 sel=true lab=VIN}
-T {W4 L0.5: matched pair, small VC pole} 350 390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MB W=4 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {devices/lab_pin.sym} 320 400 0 0 {name=l44 sel=true lab=VIN_SENSE}
+T {W8 L4 x4: 0.72 mV sigma input offset with the mirrors (make sense-offset, 100 copies a corner)} 350 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 400 0 0 {name=MB W=8 L=4 nf=1 mult=4 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 620 370 0 0 {name=l45 sel=true lab=SW}
+C {devices/lab_pin.sym} 620 370 0 0 {name=l45 sel=true lab=SW_SENSE}
 C {devices/lab_pin.sym} 620 430 0 0 {name=l46 sel=true lab=PG}
 C {devices/lab_pin.sym} 580 400 0 0 {name=l47 sel=true lab=VC}
-C {devices/lab_pin.sym} 620 400 0 0 {name=l48 sel=true lab=VIN}
-T {matched to MA} 650 390 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 620 400 0 0 {name=l48 sel=true lab=VIN_SENSE}
+T {matched to MA, common-centroid} 650 390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 400 0 0 {name=MPASS W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -141,6 +145,7 @@ C {devices/capa.sym} 1450 400 0 0 {name=CW1 m=1 value=10f footprint=1206 device=
 C {devices/lab_pin.sym} 1450 370 0 0 {name=l53 sel=true lab=SD}
 C {devices/lab_pin.sym} 1450 430 0 0 {name=l54 sel=true lab=AVSS}
 T {wire-load estimate} 1480 390 0 0 0.2 0.2 {}
+T {MA stays biased at 1 uA in every state, so VC is settled when sensing starts. While not sensing MB also conducts about 1 uA from the PG clamp into SW_SENSE, which the quiescent budget counts.} 0 480 0 0 0.2 0.2 {}
 T {clamps while not sensing} 0 560 0 0 0.3 0.3 {}
 C {sky130_stdcells/inv_1.sym} 1200 650 0 0 {name=x25 VGND=AVSS VNB=AVSS VPB=AVDD VPWR=AVDD prefix=sky130_fd_sc_hd__}
 C {devices/lab_pin.sym} 1160 650 0 0 {name=l55 sel=true lab=GP}
@@ -153,14 +158,6 @@ C {sky130_stdcells/inv_1.sym} 1800 650 0 0 {name=x27 VGND=AVSS VNB=AVSS VPB=AVDD
 C {devices/lab_pin.sym} 1760 650 0 0 {name=l60 sel=true lab=SENSE_EN}
 C {devices/lab_pin.sym} 1840 650 0 0 {name=l61 sel=true lab=SENSE_B}
 T {Sensing starts only once GP is low, so SW has already risen and no charge from the SW step reaches C_T.} 1200 710 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 650 0 0 {name=MCV W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {devices/lab_pin.sym} 20 620 0 0 {name=l62 sel=true lab=AVDD}
-C {devices/lab_pin.sym} 20 680 0 0 {name=l63 sel=true lab=VC}
-C {devices/lab_pin.sym} -20 650 0 0 {name=l64 sel=true lab=SENSE_EN}
-C {devices/lab_pin.sym} 20 650 0 0 {name=l65 sel=true lab=AVDD}
 C {sky130_fd_pr/pfet_01v8.sym} 300 650 0 0 {name=MCP W=0.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -188,10 +185,10 @@ C {devices/lab_pin.sym} 880 650 0 0 {name=l76 sel=true lab=HS_B}
 C {devices/lab_pin.sym} 920 650 0 0 {name=l77 sel=true lab=AVSS}
 T {W10: C_T empty in 5 ns} 950 640 0 0 0.2 0.2 {}
 T {timing capacitor and threshold inverter} 0 810 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CT1 model=cap_mim_m3_1 W=88.0 L=88.0 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=CT1 model=cap_mim_m3_1 W=78.0 L=78.0 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 870 0 0 {name=l78 sel=true lab=CT}
 C {devices/lab_pin.sym} 0 930 0 0 {name=l79 sel=true lab=AVSS}
-T {C_T: 10 pC at the inverter threshold} 30 890 0 0 0.2 0.2 {}
+T {C_T: Q_P 20 nC at tt} 30 890 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 900 0 0 {name=MTP W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

@@ -9,7 +9,7 @@ vvin vin 0 {vdd}
 * the driver's own supply, through an ammeter
 vmdrv vin vin_drv 0
 xdrv vin_drv 0 hs ls en gp gn driver
-xpp vin sw gp power_pmos
+xpp vin sw gp sw vin_sense sw_sense power_pmos
 xpn 0 sw gn power_nmos
 * board: coil and its resistance to a 1.2 V output
 l1 sw lx 2.2u

@@ -43,9 +43,12 @@ xnoff_l05 dnoff_l05 0 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=7 nf=1 ad=2.03 as=2.03
 * The chosen arrays themselves (cells power_pmos and power_nmos)
 vvin_a vin_a 0 {vdd}
 vswp_a swp_a 0 {vdd-0.05}
-xpp_on vin_a swp_a 0 power_pmos
+* The sense finger's drain has its own source, so the on-resistance is that of the 2000 array
+* units alone. Off, it shares SW, so the leakage counts all 2001 units.
+vsdp_a sdp_a 0 {vdd-0.05}
+xpp_on vin_a swp_a 0 sdp_a vin_sense_on sw_sense_on power_pmos
 vswp_off swp_off 0 0
-xpp_off vin_a swp_off vin_a power_pmos
+xpp_off vin_a swp_off vin_a swp_off vin_sense_off sw_sense_off power_pmos
 vswn_a swn_a 0 0.05
 xpn_on 0 swn_a vin_a power_nmos
 vswn_off swn_off 0 {vdd}
@@ -54,7 +57,7 @@ xpn_off 0 swn_off 0 power_nmos
 * (no Miller swing): the driver's load
 vgp_q gp_q 0 pwl(0 {vdd} 5n {vdd} 15n 0)
 vsw_q sw_q 0 1.2
-xpp_q vin_a sw_q gp_q power_pmos
+xpp_q vin_a sw_q gp_q sw_q vin_sense_q sw_sense_q power_pmos
 vgn_q gn_q 0 pwl(0 0 5n 0 15n {vdd})
 xpn_q 0 sw_q gn_q power_nmos
 .tran 0.1n 20n

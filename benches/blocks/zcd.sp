@@ -11,7 +11,7 @@ xnref nref nref 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58
 xnout ibias nref 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * power switches and the coil current
-xpp vin sw gp power_pmos
+xpp vin sw gp sw vin_sense sw_sense power_pmos
 xpn 0 sw gn power_nmos
 vgp gpd 0 pwl(0 {vdd} 903n {vdd} 904n 0 1003n 0 1004n {vdd})
 rgp gpd gp 10

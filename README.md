@@ -16,9 +16,10 @@ and reports power good.
  FB ──┬─[Rtop]─ MID ─[Rbot]─ AVSS         SW ─[Rr]─ X ─[Cr]─ FB        X ─[Cc]─ MID
       │          │
  VREF ─[RC]─ REF ┴──►│ hyst_cmp │─REQ──►│ pulse_gen   │─HS─►│ driver │─GP─►│ power_pmos │─ SW ─ coil ─ VOUT (= FB)
-                                        │ sense-FET,  │─LS─►│        │─GN─►│ power_nmos │
+                                        │ sense pair, │─LS─►│        │─GN─►│ power_nmos │
  SW, PGND ─►│ zcd │─ZC, VL─────────────►│ C_T, state  │     └────────┘     │ damper     │
-                                        └─────────────┘                    └────────────┘
+                                        └─────────────┘◄─SD, VIN_SENSE,────│ sense FET  │
+                                                          SW_SENSE         └────────────┘
  CLK, EN, RST_N ─►│ sequencer │─BIAS_EN, CMP_EN, DRV_EN, SOFT, PGOOD      bias ─► every block
 ```
 
