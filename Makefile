@@ -11,7 +11,7 @@ CONFIG    := signoff/ourpulsebuck.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists synth test test-rtl test-gates test-measure typical signoff plots clean
+.PHONY: all netlists synth test test-rtl test-gates test-measure typical pulse-charge-mc sense-offset signoff plots clean
 
 all: netlists synth
 
@@ -84,6 +84,27 @@ test-measure:
 # converter at the typical corner, 10 and 50 mA
 typical: all
 	signoff sim $(CONFIG) steady --corner tt --at iload=10m,50m --samples 0
+
+# pulse charge over 30 mismatch samples at tt, two runs at a time
+MC_OUT := $(BUILD)/signoff/pulse_charge_mc
+MC_JOBS ?= 2
+pulse-charge-mc: netlists
+	signoff sim $(CONFIG) pulse_gen --corner tt --samples 30 -j $(MC_JOBS) --out $(MC_OUT)
+	python3 benches/measure/pulse_charge_table.py $(MC_OUT)/spec/values.csv doc/pulse_charge_mismatch.md
+
+# sense pair offset on 100 mismatch copies a corner, through the kit header
+# that signoff writes for the short unit_switch bench
+OFFSET_OUT := $(BUILD)/sense_offset
+sense-offset: netlists
+	@mkdir -p $(OFFSET_OUT)
+	for corner in tt ss_cold ff_hot; do \
+	  signoff sim $(CONFIG) unit_switch --corner $$corner --out $(OFFSET_OUT)/signoff_$$corner > /dev/null || exit 1; \
+	  sed -n '1,/^\.include cells\.spice/p' $(OFFSET_OUT)/signoff_$$corner/spec/unit_switch/$$corner/run.sp \
+	    | grep -v '^\.include cells\.spice' > $(OFFSET_OUT)/header_$$corner.spice; \
+	  echo "corner $$corner"; \
+	  python3 benches/blocks/sense_offset.py $(OFFSET_OUT)/header_$$corner.spice $(OFFSET_OUT)/signoff_$$corner/spice \
+	    $(BUILD)/xschem/pulse_gen.spice 100 1 $(OFFSET_OUT)/$$corner || exit 1; \
+	done
 
 signoff: all
 	signoff run $(CONFIG)

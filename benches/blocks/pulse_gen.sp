@@ -12,7 +12,7 @@ xnpg ibpg nref 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 
 xnzc ibzc nref 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
 
 * power stage through the real driver
-xpp vin sw gp power_pmos
+xpp vin sw gp sd vin_sense sw_sense power_pmos
 xpn 0 sw gn power_nmos
 xdriver vin 0 hs ls drv_en gp gn driver
 
@@ -132,8 +132,12 @@ vdrv drvd 0 pwl(0 0 20n 0 21n {vdd}
 + {28*slot+100n+d_ls+0.3*d_lz} {vdd} {28*slot+101n+d_ls+0.3*d_lz} 0 {28*slot+400n+d_ls+0.3*d_lz} 0 {28*slot+401n+d_ls+0.3*d_lz} {vdd})
 rdrv drvd drv_en 1k
 
-xdut avdd 0 vin sw gp req drv_en soft zc vl ibpg hs ls zen idle pulse_gen
+xdut avdd 0 vin sw gp req drv_en soft zc vl ibpg hs ls zen idle sd vin_sense sw_sense pulse_gen
 xzcd avdd 0 sw 0 zen soft ibzc zc vl zcd
+
+* The kit header sets MC_MM_SWITCH to 1 in mismatch samples, which run
+* only the clean pulse.
+.csparam mismatch_run = {MC_MM_SWITCH}
 
 .tran 0.2n 1200n
 .control
@@ -192,100 +196,105 @@ set dzc = "$&d_zc"
 set dbl = "$&d_bl"
 set tstop = "$&tstop"
 
-* case record, one slot a case
-* Keep the step ceiling at 0.2 ns: TRIP is high for about 1 ns, and with a
-* 1 ns ceiling whole trips fell between time points (and once the HS latch
-* flipped inside one step with its inputs at rest).
-echo "case record: LS $dls s, end of LS $dzc s and blanking $dbl s after REQ"
-alterparam slot = $slot
-alterparam d_ls = $dls
-alterparam d_zc = $dzc
-alterparam d_bl = $dbl
-reset
-save v(req) v(hs) v(ls) v(idle) v(drv_en) v(avdd) i(vout) v(xdut.trip)
-tran 0.2n $tstop 0 0.2n
-let slot = $slot
-let vh = v(avdd)[0] / 2
-let n = length(time)
-let m = n - 1
-let tt = time[1,m]
-let complete = time[m] ge 0.999 * $tstop
-
-* rising edges on the time points, TRIP only while HS is high
-let hs_level = v(hs) gt vh
-let ls_level = v(ls) gt vh
-let trip_level = v(xdut.trip) gt vh
-let idle_level = v(idle) gt vh
-let hs_rise = hs_level[1,m] gt hs_level[0,m-1]
-let ls_rise = ls_level[1,m] gt ls_level[0,m-1]
-let trip_rise = (trip_level[1,m] gt trip_level[0,m-1]) * hs_level[0,m-1]
-let idle_rise = idle_level[1,m] gt idle_level[0,m-1]
-
-* coil current where an LS ends in IDLE with DRV_EN high (ZC, or ZC
-* still high when the blanking ends)
-let drv_level = v(drv_en) gt vh
-let ls_fall = ls_level[0,m-1] gt ls_level[1,m]
-let il_ls_end = i(vout)[1,m] * ls_fall * idle_level[1,m] * drv_level[1,m]
-let ls_idle_end_max_ma = vecmax(il_ls_end) * 1e3
-let il_min_ma = vecmin(i(vout)) * 1e3
-
-* every LS rise needs a trip since the last HS rise
-let nls = floor(mean(ls_rise) * m + 0.5)
-let ls_unarmed = 0
-let ls_checked = 0
-let t_last = -1
-let k = 0
-while k < nls
-  unlet t_ls trips
-  let t_ls = vecmin(tt + (ls_rise eq 0) + (tt le t_last))
-  let hs_before = floor(mean(hs_rise * (tt lt t_ls)) * m + 0.5)
-  let t_hs = vecmax(tt * hs_rise * (tt lt t_ls))
-  let trips = floor(mean(trip_rise * (tt gt t_hs) * (tt le t_ls)) * m + 0.5) * (hs_before gt 0)
-  if trips < 1
-    let ls_unarmed = ls_unarmed + 1
-    echo "LS at $&t_ls s without a trip since the last HS rise"
-  end
-  let ls_checked = ls_checked + (trips ge 0)
-  let t_last = t_ls
-  let k = k + 1
-end
-
-* counts in each case against the intended ones (9 leaves IDLE open)
-compose want_hs values 1 1 1 1 1 1 1 1 4 1 1 1 2 2 2 2 2 2 2 2 2 2 2 2 2 1 1 1 1
-compose want_trips values 1 1 1 1 0 0 0 1 0 1 1 1 2 2 2 2 1 1 1 2 2 2 1 1 1 0 1 0 1
-compose want_ls values 1 1 1 1 0 0 0 1 0 1 1 1 2 2 2 2 1 1 1 2 2 2 1 1 1 0 1 0 1
-compose want_idle values 1 1 1 1 1 1 1 1 4 1 1 1 1 1 1 1 1 1 1 9 9 2 9 9 9 1 1 1 1
-let cases_unexpected = 0
-let cases_checked = 0
-let c = 0
-foreach name clean idle_runt1 idle_runt2 idle_runt5 idle_runt1_soft idle_runt2_soft idle_runt5_soft hs_edges hs_dips_soft blank_runt1 blank_runt2 blank_runt5 blank_hold ls_runt1 ls_runt2 ls_runt5 ls_runt1_soft ls_runt2_soft ls_runt5_soft zc_early zc_at zc_late zc_runt1_soft zc_runt2_soft zc_runt5_soft soft_end soft_full drv_off_hs drv_off_ls
-  unlet n_hs n_trip n_ls n_idle off
-  let in_case = (tt ge c * slot) * (tt lt (c + 1) * slot)
-  let n_hs = floor(mean(hs_rise * in_case) * m + 0.5)
-  let n_trip = floor(mean(trip_rise * in_case) * m + 0.5)
-  let n_ls = floor(mean(ls_rise * in_case) * m + 0.5)
-  let n_idle = floor(mean(idle_rise * in_case) * m + 0.5)
-  let off = (n_hs ne want_hs[c]) + (n_trip ne want_trips[c]) + (n_ls ne want_ls[c])
-  let off = off + (n_idle ne want_idle[c]) * (want_idle[c] ne 9)
-  let cases_unexpected = cases_unexpected + (off gt 0)
-  let cases_checked = cases_checked + (off ge 0)
-  echo "case $&c $name: HS $&n_hs, trips $&n_trip, LS $&n_ls, IDLE $&n_idle"
-  let c = c + 1
-end
-
-* totals, only from a whole record with every count made
-let hs_total = floor(mean(hs_rise) * m + 0.5)
-let trips_total = floor(mean(trip_rise) * m + 0.5)
-if complete & (ls_checked eq nls) & (cases_checked eq 29)
-  echo "hs_total = $&hs_total"
-  echo "trips_total = $&trips_total"
-  echo "ls_total = $&nls"
-  echo "ls_idle_end_max_ma = $&ls_idle_end_max_ma"
-  echo "il_min_ma = $&il_min_ma"
-  echo "cases_unexpected = $&cases_unexpected"
-  echo "ls_unarmed = $&ls_unarmed"
+* skip the case record in mismatch samples
+if mismatch_run > 0.5
+  echo "mismatch sample: clean pulse only"
 else
-  echo "case record incomplete: no counts"
+  * case record, one slot a case
+  * Keep the step ceiling at 0.2 ns: TRIP is high for about 1 ns, and with a
+  * 1 ns ceiling whole trips fell between time points (and once the HS latch
+  * flipped inside one step with its inputs at rest).
+  echo "case record: LS $dls s, end of LS $dzc s and blanking $dbl s after REQ"
+  alterparam slot = $slot
+  alterparam d_ls = $dls
+  alterparam d_zc = $dzc
+  alterparam d_bl = $dbl
+  reset
+  save v(req) v(hs) v(ls) v(idle) v(drv_en) v(avdd) i(vout) v(xdut.trip)
+  tran 0.2n $tstop 0 0.2n
+  let slot = $slot
+  let vh = v(avdd)[0] / 2
+  let n = length(time)
+  let m = n - 1
+  let tt = time[1,m]
+  let complete = time[m] ge 0.999 * $tstop
+
+  * rising edges on the time points, TRIP only while HS is high
+  let hs_level = v(hs) gt vh
+  let ls_level = v(ls) gt vh
+  let trip_level = v(xdut.trip) gt vh
+  let idle_level = v(idle) gt vh
+  let hs_rise = hs_level[1,m] gt hs_level[0,m-1]
+  let ls_rise = ls_level[1,m] gt ls_level[0,m-1]
+  let trip_rise = (trip_level[1,m] gt trip_level[0,m-1]) * hs_level[0,m-1]
+  let idle_rise = idle_level[1,m] gt idle_level[0,m-1]
+
+  * coil current where an LS ends in IDLE with DRV_EN high (ZC, or ZC
+  * still high when the blanking ends)
+  let drv_level = v(drv_en) gt vh
+  let ls_fall = ls_level[0,m-1] gt ls_level[1,m]
+  let il_ls_end = i(vout)[1,m] * ls_fall * idle_level[1,m] * drv_level[1,m]
+  let ls_idle_end_max_ma = vecmax(il_ls_end) * 1e3
+  let il_min_ma = vecmin(i(vout)) * 1e3
+
+  * every LS rise needs a trip since the last HS rise
+  let nls = floor(mean(ls_rise) * m + 0.5)
+  let ls_unarmed = 0
+  let ls_checked = 0
+  let t_last = -1
+  let k = 0
+  while k < nls
+    unlet t_ls trips
+    let t_ls = vecmin(tt + (ls_rise eq 0) + (tt le t_last))
+    let hs_before = floor(mean(hs_rise * (tt lt t_ls)) * m + 0.5)
+    let t_hs = vecmax(tt * hs_rise * (tt lt t_ls))
+    let trips = floor(mean(trip_rise * (tt gt t_hs) * (tt le t_ls)) * m + 0.5) * (hs_before gt 0)
+    if trips < 1
+      let ls_unarmed = ls_unarmed + 1
+      echo "LS at $&t_ls s without a trip since the last HS rise"
+    end
+    let ls_checked = ls_checked + (trips ge 0)
+    let t_last = t_ls
+    let k = k + 1
+  end
+
+  * counts in each case against the intended ones (9 leaves IDLE open)
+  compose want_hs values 1 1 1 1 1 1 1 1 4 1 1 1 2 2 2 2 2 2 2 2 2 2 2 2 2 1 1 1 1
+  compose want_trips values 1 1 1 1 0 0 0 1 0 1 1 1 2 2 2 2 1 1 1 2 2 2 1 1 1 0 1 0 1
+  compose want_ls values 1 1 1 1 0 0 0 1 0 1 1 1 2 2 2 2 1 1 1 2 2 2 1 1 1 0 1 0 1
+  compose want_idle values 1 1 1 1 1 1 1 1 4 1 1 1 1 1 1 1 1 1 1 9 9 2 9 9 9 1 1 1 1
+  let cases_unexpected = 0
+  let cases_checked = 0
+  let c = 0
+  foreach name clean idle_runt1 idle_runt2 idle_runt5 idle_runt1_soft idle_runt2_soft idle_runt5_soft hs_edges hs_dips_soft blank_runt1 blank_runt2 blank_runt5 blank_hold ls_runt1 ls_runt2 ls_runt5 ls_runt1_soft ls_runt2_soft ls_runt5_soft zc_early zc_at zc_late zc_runt1_soft zc_runt2_soft zc_runt5_soft soft_end soft_full drv_off_hs drv_off_ls
+    unlet n_hs n_trip n_ls n_idle off
+    let in_case = (tt ge c * slot) * (tt lt (c + 1) * slot)
+    let n_hs = floor(mean(hs_rise * in_case) * m + 0.5)
+    let n_trip = floor(mean(trip_rise * in_case) * m + 0.5)
+    let n_ls = floor(mean(ls_rise * in_case) * m + 0.5)
+    let n_idle = floor(mean(idle_rise * in_case) * m + 0.5)
+    let off = (n_hs ne want_hs[c]) + (n_trip ne want_trips[c]) + (n_ls ne want_ls[c])
+    let off = off + (n_idle ne want_idle[c]) * (want_idle[c] ne 9)
+    let cases_unexpected = cases_unexpected + (off gt 0)
+    let cases_checked = cases_checked + (off ge 0)
+    echo "case $&c $name: HS $&n_hs, trips $&n_trip, LS $&n_ls, IDLE $&n_idle"
+    let c = c + 1
+  end
+
+  * totals, only from a whole record with every count made
+  let hs_total = floor(mean(hs_rise) * m + 0.5)
+  let trips_total = floor(mean(trip_rise) * m + 0.5)
+  if complete & (ls_checked eq nls) & (cases_checked eq 29)
+    echo "hs_total = $&hs_total"
+    echo "trips_total = $&trips_total"
+    echo "ls_total = $&nls"
+    echo "ls_idle_end_max_ma = $&ls_idle_end_max_ma"
+    echo "il_min_ma = $&il_min_ma"
+    echo "cases_unexpected = $&cases_unexpected"
+    echo "ls_unarmed = $&ls_unarmed"
+  else
+    echo "case record incomplete: no counts"
+  end
 end
 .endc
 .end
