@@ -13,7 +13,7 @@ NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
 .PHONY: all netlists synth test test-rtl test-gates test-measure typical signoff plots clean
 
-all: netlists synth
+all: netlists synth cells
 
 netlists: $(NETLISTS)
 
@@ -24,6 +24,8 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(abspath $(@D)) -N $(@F) $<
 	@test -s $@
+	tclsh cells/wire_load.tcl $@ $(KIT_CELLS)
+$(NETLISTS): cells/wire_load.tcl cells/wire_rule.tcl
 
 # synthesise the sequencer onto kit cells and write it as SPICE
 SYNTH := $(BUILD)/synth
@@ -34,6 +36,22 @@ $(SYNTH)/sequencer.spice: rtl/sequencer.sv synth/sequencer.tcl synth/netlist.tcl
 	@mkdir -p $(@D)
 	SYNTH_OUT=$(@D) TMPDIR=/tmp yosys -q -l $(@D)/yosys.log -c synth/sequencer.tcl
 	tclsh synth/write_spice.tcl $(@D)/sequencer.json sequencer $(KIT_CELLS) $@
+$(SYNTH)/sequencer.spice: cells/wire_rule.tcl
+
+# kit cells that the built netlists use, extracted from the kit's layouts
+CELLS   := $(BUILD)/cells
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: cells
+cells: $(CELLS)/cells.spice
+
+$(CELLS)/cells.spice: $(SYNTH)/sequencer.spice $(NETLISTS) cells/extract.tcl
+	@mkdir -p $(@D)
+	@rm -f $@
+	CELLS_OUT=$(@D) CELLS_FROM="$(SYNTH)/sequencer.spice $(NETLISTS)" \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) cells/extract.tcl < /dev/null > $(@D)/extract.log 2>&1
+	@grep "^extract:" $(@D)/extract.log | tail -1
+	@test -s $@
 
 # register bits of the RTL at rest in RUN
 $(SYNTH)/sequencer_run.txt: rtl/sequencer.sv synth/sequencer_run_tb.sv
@@ -72,9 +90,9 @@ test-gates: synth
 
 # sequencer as kit transistors held in RUN by its preset, clock low
 .PHONY: test-preset
-test-preset: synth
+test-preset: synth cells
 	@mkdir -p $(BUILD)/tests
-	tclsh tests/rtl/sequencer_preset.tcl $(SYNTH) $(BUILD)/tests/preset | tee $(BUILD)/tests/sequencer_preset.log
+	tclsh tests/rtl/sequencer_preset.tcl $(SYNTH) $(BUILD)/tests/preset $(CELLS)/cells.spice | tee $(BUILD)/tests/sequencer_preset.log
 	@grep -q "^[0-9]* passed, 0 failed" $(BUILD)/tests/sequencer_preset.log
 
 test-measure:

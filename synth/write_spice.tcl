@@ -6,6 +6,7 @@
 # Yosys orders them by its Liberty view, which differs from the SPICE one.
 
 source [file join [file dirname [info script]] netlist.tcl]
+source [file join [file dirname [info script]] .. cells wire_rule.tcl]
 
 lassign $argv json_path top kit_path out_path
 if {$out_path eq ""} {
@@ -27,6 +28,7 @@ if {[catch {netlist_read $json_path $top} module]} {
     exit 1
 }
 set node_name [netlist_node_names $module]
+set logic_nets [dict create]
 
 proc net_of {bit} {
     global node_name
@@ -34,6 +36,28 @@ proc net_of {bit} {
         error "constant bit $bit left in the netlist"
     }
     return [dict get $node_name $bit]
+}
+
+# count the sinks of every net: cell inputs, and the pin of an output port
+set sinks [dict create]
+foreach instance [netlist_instances $module] {
+    set cell [lindex $instance 2]
+    dict for {pin bits} [dict get $cell connections] {
+        if {[dict get $cell port_directions $pin] eq "input"} {
+            foreach bit $bits {
+                if {[dict exists $node_name $bit]} {
+                    dict incr sinks [dict get $node_name $bit]
+                }
+            }
+        }
+    }
+}
+dict for {name port} [dict get $module ports] {
+    if {[dict get $port direction] eq "output"} {
+        foreach bit [dict get $port bits] {
+            dict incr sinks [dict get $node_name $bit]
+        }
+    }
 }
 
 set out [open $out_path w]
@@ -63,6 +87,22 @@ foreach instance [netlist_instances $module] {
         }
     }
     puts $out "$instance_name [join $nets] $type"
+    foreach net $nets {
+        if {$net ni {VPWR VGND}} {
+            dict set logic_nets $net 1
+        }
+    }
+}
+
+# load every net by its fan-out
+puts $out "* $wire_marker"
+set total 0.0
+foreach net [lsort [dict keys $logic_nets]] {
+    set count [expr {[dict exists $sinks $net] ? [dict get $sinks $net] : 0}]
+    set farads [wire_load_ff $count]
+    set total [expr {$total + $farads}]
+    puts $out [format "Cwire_%s %s VGND %gf" $net $net $farads]
 }
 puts $out ".ends $top"
 close $out
+puts "write_spice: [llength [netlist_instances $module]] cells, [dict size $logic_nets] nets, [format %.0f $total] fF of wire"

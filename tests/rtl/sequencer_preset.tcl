@@ -1,16 +1,18 @@
 #!/usr/bin/env tclsh
 # sequencer RUN preset test
 #
-# Usage: sequencer_preset.tcl SYNTH_FOLDER WORK_FOLDER
+# Usage: sequencer_preset.tcl SYNTH_FOLDER WORK_FOLDER CELLS.spice
+# CELLS.spice holds the kit cells extracted from their layouts.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-lassign $argv synth work
-if {$work eq ""} {
-    puts stderr "usage: sequencer_preset.tcl SYNTH_FOLDER WORK_FOLDER"
+lassign $argv synth work cells
+if {$cells eq ""} {
+    puts stderr "usage: sequencer_preset.tcl SYNTH_FOLDER WORK_FOLDER CELLS.spice"
     exit 2
 }
 set synth [file normalize $synth]
 set work [file normalize $work]
+set cells [file normalize $cells]
 file mkdir $work
 
 set passed 0
@@ -50,7 +52,6 @@ set model_files {
     sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
     sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
 }
-set kit_cells sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 set vdd 1.8
 set stop_time 2e-6
 
@@ -60,10 +61,13 @@ if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
     finish
 }
 set missing {}
-foreach file [concat $model_files [list $kit_cells]] {
+foreach file $model_files {
     if {![file readable [file join $env(PDK_ROOT) $file]]} {
         lappend missing [file join $env(PDK_ROOT) $file]
     }
+}
+if {![file readable $cells]} {
+    lappend missing $cells
 }
 foreach file {sequencer.spice sequencer.json sequencer_run.txt sequencer_run.ic sequencer_probes.spice} {
     if {![file readable [file join $synth $file]]} {
@@ -75,7 +79,7 @@ foreach file {spice/ourpulsebuck.spice benches/board.spice} {
         lappend missing [file join $root $file]
     }
 }
-check {[llength $missing] == 0} "kit models, kit cells and synthesis outputs found[join [lmap file $missing {format ", missing %s" $file}] {}]"
+check {[llength $missing] == 0} "kit models, extracted cells and synthesis outputs found[join [lmap file $missing {format ", missing %s" $file}] {}]"
 if {[llength $missing] > 0} {
     finish
 }
@@ -176,7 +180,7 @@ set levels [preset_levels [file join $synth sequencer_run.ic]]
 
 # write one deck with a given preset
 proc write_deck {name preset folder} {
-    global env model_files kit_cells synth root chip_header sequencer_line chip_line
+    global env model_files cells synth root chip_header sequencer_line chip_line
     global chip_ports request vdd stop_time levels
     set out [open [file join $folder $name.sp] w]
     puts $out "* sequencer held in RUN by its preset"
@@ -186,7 +190,7 @@ proc write_deck {name preset folder} {
         puts $out ".include [file join $env(PDK_ROOT) $file]"
     }
     puts $out ".option seed=1 klu chgtol=1e-16\n.temp 27\n.param vdd=$vdd"
-    puts $out ".include [file join $env(PDK_ROOT) $kit_cells]"
+    puts $out ".include $cells"
     puts $out ".include [file join $synth sequencer.spice]"
     puts $out "\n* the chip's pins around its sequencer, REQ held low"
     puts $out $chip_header
