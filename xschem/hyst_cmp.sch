@@ -46,7 +46,7 @@ C {devices/lab_pin.sym} 920 30 0 0 {name=l13 lab=IBIAS}
 C {devices/lab_pin.sym} 880 0 0 0 {name=l14 lab=EN}
 C {devices/lab_pin.sym} 920 0 0 0 {name=l15 lab=AVSS}
 T {NMOS, PB sits near 0.6 V} 940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MT W=2 L=2 nf=1 mult=18 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MT W=2 L=2 nf=1 mult=15 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -54,7 +54,7 @@ C {devices/lab_pin.sym} 1220 -30 0 0 {name=l16 lab=AVDD}
 C {devices/lab_pin.sym} 1220 30 0 0 {name=l17 lab=TAIL}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=l18 lab=PB}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=l19 lab=AVDD}
-T {tail 36 uA} 1240 40 0 0 0.2 0.2 {}
+T {tail 15 units, 30 uA: 56 uA in all at ff_hot from the bias cell} 1240 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 0 0 0 {name=M1 W=8.0 L=0.75 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 20 190 0 0 {name=l32 lab=B}
 C {devices/lab_pin.sym} 20 250 0 0 {name=l33 lab=AVSS}
 C {devices/lab_pin.sym} -20 220 0 0 {name=l34 lab=B}
 C {devices/lab_pin.sym} 20 220 0 0 {name=l35 lab=AVSS}
-C {sky130_fd_pr/nfet_01v8.sym} 300 220 0 0 {name=M5 W=1.9 L=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 300 220 0 0 {name=M5 W=1.6 L=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -97,8 +97,8 @@ C {devices/lab_pin.sym} 320 190 0 0 {name=l36 lab=A}
 C {devices/lab_pin.sym} 320 250 0 0 {name=l37 lab=AVSS}
 C {devices/lab_pin.sym} 280 220 0 0 {name=l38 lab=B}
 C {devices/lab_pin.sym} 320 220 0 0 {name=l39 lab=AVSS}
-T {W 1.9 against 2, gain boost} 340 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 220 0 0 {name=M6 W=1.9 L=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {W 1.6 against 2: gain boost held low, so A and B swing little and recover fast} 340 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 220 0 0 {name=M6 W=1.6 L=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -106,7 +106,7 @@ C {devices/lab_pin.sym} 620 190 0 0 {name=l40 lab=B}
 C {devices/lab_pin.sym} 620 250 0 0 {name=l41 lab=AVSS}
 C {devices/lab_pin.sym} 580 220 0 0 {name=l42 lab=A}
 C {devices/lab_pin.sym} 620 220 0 0 {name=l43 lab=AVSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 220 0 0 {name=MH1 W=0.42 L=8.0 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 900 220 0 0 {name=MH1 W=0.42 L=10 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -114,7 +114,7 @@ C {devices/lab_pin.sym} 920 190 0 0 {name=l44 lab=AVDD}
 C {devices/lab_pin.sym} 920 250 0 0 {name=l45 lab=HS}
 C {devices/lab_pin.sym} 880 220 0 0 {name=l46 lab=PB}
 C {devices/lab_pin.sym} 920 220 0 0 {name=l47 lab=AVDD}
-T {sets hysteresis, I over gm} 940 260 0 0 0.2 0.2 {}
+T {sets hysteresis, I over gm: L 10 centres 1.7 to 2.3 mV at tail 15} 940 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 220 0 0 {name=MH2 W=0.42 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 1520 190 0 0 {name=l52 lab=HS}
 C {devices/lab_pin.sym} 1520 250 0 0 {name=l53 lab=B}
 C {devices/lab_pin.sym} 1480 220 0 0 {name=l54 lab=REQ}
 C {devices/lab_pin.sym} 1520 220 0 0 {name=l55 lab=AVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1800 220 0 0 {name=M7 W=1.0 L=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1800 220 0 0 {name=M7 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -140,8 +140,8 @@ C {devices/lab_pin.sym} 1820 190 0 0 {name=l56 lab=C}
 C {devices/lab_pin.sym} 1820 250 0 0 {name=l57 lab=AVSS}
 C {devices/lab_pin.sym} 1780 220 0 0 {name=l58 lab=A}
 C {devices/lab_pin.sym} 1820 220 0 0 {name=l59 lab=AVSS}
-T {half of M3} 1840 260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2100 220 0 0 {name=M8 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {small, for a light C node} 1840 260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2100 220 0 0 {name=M8 W=0.5 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -149,7 +149,7 @@ C {devices/lab_pin.sym} 2120 190 0 0 {name=l60 lab=AVDD}
 C {devices/lab_pin.sym} 2120 250 0 0 {name=l61 lab=C}
 C {devices/lab_pin.sym} 2080 220 0 0 {name=l62 lab=C}
 C {devices/lab_pin.sym} 2120 220 0 0 {name=l63 lab=AVDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M9 W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 0 440 0 0 {name=M9 W=0.5 L=0.25 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -157,8 +157,8 @@ C {devices/lab_pin.sym} 20 410 0 0 {name=l64 lab=AVDD}
 C {devices/lab_pin.sym} 20 470 0 0 {name=l65 lab=OUT1}
 C {devices/lab_pin.sym} -20 440 0 0 {name=l66 lab=C}
 C {devices/lab_pin.sym} 20 440 0 0 {name=l67 lab=AVDD}
-T {1:1 to M8, small C node} 40 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 440 0 0 {name=M10 W=1.0 L=1.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {1:1 to M8, short so C and OUT1 carry little capacitance} 40 480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 440 0 0 {name=M10 W=0.5 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -166,7 +166,7 @@ C {devices/lab_pin.sym} 320 410 0 0 {name=l68 lab=OUT1}
 C {devices/lab_pin.sym} 320 470 0 0 {name=l69 lab=AVSS}
 C {devices/lab_pin.sym} 280 440 0 0 {name=l70 lab=B}
 C {devices/lab_pin.sym} 320 440 0 0 {name=l71 lab=AVSS}
-T {half of M4} 340 480 0 0 0.2 0.2 {}
+T {equal to M7} 340 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 440 0 0 {name=M11 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
