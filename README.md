@@ -116,6 +116,27 @@ pulse comes out about 10 % low and the period scatter is mostly numerical
 (doc/failures/converter-time-step-accuracy.md). Those reruns cost 4.5 to 8 times the CPU, so
 the benches keep trtol=7 and periodic_switching stays open.
 
+## Kit cells and wire loads
+
+The kit's standard-cell SPICE carries only W and L, so every kit cell that a built netlist uses
+(the sequencer's, and the logic inside pulse_gen and zcd) is extracted by `make cells` from the
+kit's own Magic layout into `build/cells/cells.spice`, with junction areas and each node's
+capacitance to the substrate and no resistance. The list of cells is read from the built
+netlists, so it follows the synthesis. The extracted subcircuits keep the kit's names and node
+names (the RUN preset's a_1108_47# and a_1283_21# of dfrtp_1 among them). `signoff` simulates a
+listed cell's own copy of a kit cell in place of the kit's SPICE, and the configuration lists
+`build/cells/cells.spice` with every cell's netlist. A deck's own copy of a kit cell is replaced
+by the kit's SPICE, so a block bench that instantiates kit gates directly (the REQ load of
+`hyst_cmp`) simulates them without extracted capacitance. Magic's coupling extraction gave 19 to
+62 fF between nodes of one dfrtp_1, more than its 52 um2 can hold, so coupling is left out.
+
+Every logic net of the sequencer, pulse_gen and zcd carries a capacitor to ground of 2 fF plus
+2 fF for each sink (kit-cell input, transistor gate, or the pin of an output port). That is 13 um
+of route at 0.15 fF/um for the pin escapes and 13 um more for each sink in a placed sky130 hd
+block. `synth/write_spice.tcl` adds them to the sequencer from the Yosys netlist, and
+`cells/wire_load.tcl` adds them to each built xschem netlist. The sequencer carries 1,034 fF in
+132 nets, pulse_gen 206 fF in 37 and zcd 58 fF in 10. Wires between blocks stay in the top cell.
+
 ## Simulation time
 
 Every bench runs with `chgtol=1e-16` and gear integration, so that kit latches keep their state
@@ -133,6 +154,13 @@ six `wake` runs 54 to 82 minutes each, which is why the committed `wake` bench s
 minutes. The benches' trtol is the default 7; trtol=1, at which the period spread and pulse
 charge come out right, costs 4.5 to 8 times as much (doc/failures/converter-time-step-accuracy.md).
 `.ci/run` prints the longest and the total run time of each bench.
+
+The extracted kit cells and wire loads cost little. The tt `steady` run at 10 mA
+(`signoff sim signoff/ourpulsebuck.toml steady --corner tt --at iload=10m --samples 0`, trtol=3,
+schematic) took 1,519 s of CPU and 40,026 time points on the kit's SPICE, and 1,386 s and
+43,409 points on the extracted cells with the reworked comparator, both sharing the machine with
+three to five other runs. The sequencer preset test (`make test-preset`) keeps 110 time points a
+deck and took 17.8 s of CPU in all against 12.3 s.
 
 ## Pinout
 
@@ -153,7 +181,7 @@ charge come out right, costs 4.5 to 8 times as much (doc/failures/converter-time
 ## Getting started
 
 You need the SKY130 PDK (sky130A) under `$PDK_ROOT` and these tools on the path: ngspice 45,
-xschem, Yosys with read_slang, Icarus Verilog, tclsh with tcllib, and `signoff`, the project's
+xschem, Magic, Yosys with read_slang, Icarus Verilog, tclsh with tcllib, and `signoff`, the project's
 sign-off command. `.ci/run` installs the Debian packages (make, tcl, tcllib) and runs everything
 below.
 
@@ -184,5 +212,6 @@ failed is listed in `signoff/pending`, and `SIGNOFF FAIL` means that something f
 | `rtl/`, `synth/` | sequencer SystemVerilog, Yosys script, the SPICE writer for kit cells and the writer of the RUN preset and probe list |
 | `benches/` | converter benches, board model, RUN preset, measurement script and run-time report; `benches/blocks/` has the block benches |
 | `signoff/` | sign-off configuration, the locked limits and the list of open items |
+| `cells/` | Magic script that extracts the kit cells in use, and the wire-load rule for logic nets |
 | `tests/` | sequencer tests and measurement tests |
 | `doc/` | design review, power switch choice, design failures |

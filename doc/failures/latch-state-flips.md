@@ -175,3 +175,28 @@ however large, passed. At trtol=3 the same step is rejected. This explains why t
 was kept, not why Newton's iteration found it. The tt 50 mA HS flip of the L6 table (0.76 ns
 after 1.57 and 2.48 ns) gives 19.4, at the edge of the bound, so the formula does not decide
 that case.
+
+## Extracted kit cells
+
+From design review M7 on, the sequencer and the logic of pulse_gen and zcd use the kit cells
+extracted from their layouts, with junction areas, node capacitance and a wire load by fan-out
+on every logic net (README, Kit cells and wire loads). The tt `steady` record at 10 mA was run
+before and after with `signoff sim signoff/ourpulsebuck.toml steady --corner tt --at iload=10m
+--samples 0` at trtol=3 (schematic).
+
+| Netlist | CPU | Time points | Pulses, state changes | Period spread |
+|---|---|---|---|---|
+| kit SPICE, no wire loads | 1,519 s | 40,026 | 24, 0 | 18.2 % |
+| extracted, comparator before M8 | 582 s | 16,042 | 8, then stopped | no value |
+| extracted, comparator after M8 | 1,386 s | 43,409 | every period, 0 | 0.93 % |
+
+In the second run six flip-flops and the HS latch changed state at 19.345 us with the clock low,
+RST_N high and REQ high. A window rerun of the same deck from 19.30 to 19.36 us with every node
+saved followed the same trajectory and showed the change inside one accepted step of 0.54 ns
+after steps of 2.03 and 4.04 ns: BIAS_EN and DRV_EN fell with the flip-flops, and R_HS rose only
+through DRV_B. Here (h0 + h1)(h0 + h1 + h2) is 17.0 ns squared against 46 h0 squared of
+13.5 ns squared, so the step passed the truncation check at trtol=3, as the bound above says it
+can. The extra node capacitance did not prevent it. The third run, with the comparator of
+hyst_cmp-real-load-and-bias.md, kept every state to the end. Up to 19.3 us the extracted
+netlist took 12,915 points against 11,477 on the kit's SPICE, about 12% more, at about the same
+CPU a point.
