@@ -102,6 +102,7 @@ test-preset: synth cells
 test-measure:
 	tclsh tests/measure/test_converter.tcl
 	tclsh tests/measure/test_run_times.tcl
+	tclsh tests/measure/test_pulse_charge_table.tcl
 
 # converter at the typical corner, 10 and 50 mA
 typical: all
