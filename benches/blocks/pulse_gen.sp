@@ -133,7 +133,7 @@ vdrv drvd 0 pwl(0 0 20n 0 21n {vdd}
 rdrv drvd drv_en 1k
 
 xdut avdd 0 vin sw gp req drv_en soft zc vl ibpg hs ls zen idle pulse_gen
-xzcd avdd 0 sw 0 zen soft ibzc zc vl zcd
+xzcd avdd 0 sw 0 zen soft ibzc zc vl ls avdd zcd
 
 .tran 0.2n 1200n
 .control
