@@ -33,5 +33,5 @@ A converter run (tt, 10 mA, see pulse_gen-charge-bound-lost.md) once ended a low
 90 mA in the coil, which first looked like a false ZC after the blanking. A later rerun showed
 that BIAS_EN had fallen in the same time step (a flip-flop changing state without a clock in the simulation,
 latch-state-flips.md), so the zero-cross comparator had lost its bias; no false ZC of a
-biased comparator has been seen. The zcd bench prints `zc_glitch_v` over the high-side pulse
-and the first 33 ns of the low side at 100 mA; it is not judged.
+biased comparator has been seen. The zcd bench prints `zc_glitch_v`, the highest ZC from the CCM
+hand-over through the next high-side pulse and the body-diode decay after it; it is not judged.
