@@ -237,7 +237,9 @@ run that shows the fix. No limit was eased for any of them.
      - SW at -0.49 V on the body diode puts 2.47 V across the gate oxide of the zcd replicas and
        the damper.
      - reliability and upset
-     - Replicas conduct only while LS is on and are clamped otherwise.
+     - Replicas conduct only while LS is on (their gates rise about 6 ns after LS), and the two
+       units that touch SW park their gates near the threshold. The damper and several nodes
+       that dip below ground still exceed the bound, so the row is open.
      - ``zcd`` device_v_max (zcd_device_voltage, at most 1.98 V)
    * - M7
      - The kit's cell netlists carry no junction areas and the logic nets no wire load.
@@ -256,7 +258,7 @@ run that shows the fix. No limit was eased for any of them.
      - L5 still open in the landed zcd: the mirror switched on ZEN and VL rested low.
      - negative_current, wake_peak_current
      - ZC rests low and VL high while disabled or settling; the mirror turns on with CMP_EN.
-     - the zcd settling rows
+     - ``zcd`` zcd_settling_zc and zcd_settling_vl at every corner
    * - M10
      - The sense-FET sat inside pulse_gen, away from the array, with references through array
        metal.
