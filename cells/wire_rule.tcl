@@ -14,3 +14,16 @@ proc wire_load_ff {sinks} {
     global wire_base_ff wire_sink_ff
     return [expr {$wire_base_ff + $wire_sink_ff * $sinks}]
 }
+
+# pin order of every subcircuit of a kit SPICE file, as cell -> pins
+proc kit_pin_orders {kit_path} {
+    set orders {}
+    set handle [open $kit_path]
+    while {[gets $handle line] >= 0} {
+        if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> cell pins]} {
+            dict set orders $cell [string trim $pins]
+        }
+    }
+    close $handle
+    return $orders
+}

@@ -15,13 +15,7 @@ if {$out_path eq ""} {
 }
 
 # read the pin order of every kit cell
-set handle [open $kit_path]
-while {[gets $handle line] >= 0} {
-    if {[regexp -nocase {^\.subckt\s+(\S+)\s+(.*)$} $line -> cell pins]} {
-        set kit_pins($cell) [string trim $pins]
-    }
-}
-close $handle
+array set kit_pins [kit_pin_orders $kit_path]
 
 if {[catch {netlist_read $json_path $top} module]} {
     puts stderr "write_spice: $module"
