@@ -45,8 +45,8 @@ that the row is listed in `signoff/pending` with its reason.
 | wake_peak_current | wake.il_peak_ma, 10 and 100 mA | 400 mA | 289 mA (ff_hot, 10 mA) in the 75-minute runs; no value in CI | open |
 | wake_time | wake.wake_time_us, 10 mA | 25 us | 21.9 us (ss_cold) in the 75-minute runs; no value in CI | open |
 | wake_overshoot | wake.vout_peak_v, 10 mA | 1.26 V | 1.229 V (ff_hot) in the 75-minute runs; no value in CI | open |
-| load_step_undershoot | step.undershoot_mv | 40 mV (stretch) | 27.8 mV (tt) | met at tt |
-| loop_stability | step.recovery_us | 10 us | 1.68 us (tt) | met at tt |
+| load_step_undershoot | step.undershoot_mv | 40 mV (stretch) | 46.1 mV (ss_cold) | missed, a stretch row gates nothing |
+| loop_stability | step.recovery_us | 10 us | 2.34 us (ff_hot) | met |
 | bias_startup | bias.start_us | 2 us | 0.071 us (ss_cold) | met |
 | model_agreement | model.fsw_error_pct | 15 % | no model yet | open |
 | logic_bench | logic.failures | 0 | no bench yet | open |
@@ -56,15 +56,14 @@ The wake figures come from the same clean-clone run, in which the `wake` bench w
 minutes: the three 10 mA runs finished in 55 to 63 minutes of CPU, and the 100 mA runs had not
 finished after 70. The committed bench stops them at 10 minutes, so the wake rows stay open (see
 Simulation time). In those 10 mA runs every sequencer step was exact, no flip-flop changed
-without a clock edge, and no low side began without a charge trip. The step rows at ss_cold and
-ff_hot had not finished when this table was written.
+without a clock edge, and no low side began without a charge trip.
 
 Rows of the project's own, from the same run:
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| state_changes and ls_unarmed of steady (39 runs), noload, shutdown, step (tt) | 0 | 0 | met |
-| step lengths against the RTL, noload and shutdown | 0 cycles | 0 | met |
+| state_changes and ls_unarmed of steady (39 runs), noload, shutdown, step (3 corners), wake_park | 0 | 0 | met |
+| step lengths against the RTL, noload, shutdown and wake_park | 0 cycles | 0 | met |
 | wake_vout_pgood (Vout when PGOOD rises) | 3 % | 5.87 % (ss_cold, 10 mA, 75-minute run) | open |
 | bias_start_sequencer | 0.25 us | 0.071 us (ss_cold) | met |
 | comparator_delay, comparator_delay_margin | 10, 8 ns | 6.90 ns (ss_cold) | met |
@@ -141,7 +140,8 @@ RUN and CLK held low; `noload` and `shutdown` start in RUN with the clock runnin
 | wake | 6 | 55 to 63 minutes at 10 mA, over 70 at 100 mA |
 | noload | 1 | 39 minutes |
 | shutdown | 1 | 12 minutes |
-| step | 3 | 25 minutes at tt |
+| step | 3 | 19 to 25 minutes |
+| wake_park | 1 | about 12 minutes |
 
 That run allowed `wake` 75 minutes and took over two hours on 8 cores, about 16 CPU hours in
 all, against the 90 minutes that CI allows and the specification's aim of 30, which stays unmet.
