@@ -163,6 +163,15 @@ module sequencer_tb;
     repeat (4) @(posedge clk);
   endtask
 
+  // wake until an output rises, wait some cycles, then park from there
+  task automatic wake_and_park(input output_t which, input int cycles, input string state);
+    int sample, at;
+    set_en(1'b1, sample);
+    edge_of(which, 1'b1, 100, at);
+    repeat (cycles) @(posedge clk);
+    park(state);
+  endtask
+
   int sample, trip_sample;
   int bias_at, cmp_at, drv_at, soft_at, pgood_at, park_at;
   int toggles;
@@ -266,18 +275,9 @@ module sequencer_tb;
     set_en(1'b1, sample);
     repeat (1) @(posedge clk);
     park("the EN synchroniser");
-    set_en(1'b1, sample);
-    edge_of(BIAS_EN, 1'b1, 100, bias_at);
-    repeat (3) @(posedge clk);
-    park("BIAS");
-    set_en(1'b1, sample);
-    edge_of(CMP_EN, 1'b1, 100, cmp_at);
-    repeat (2) @(posedge clk);
-    park("CMP");
-    set_en(1'b1, sample);
-    edge_of(DRV_EN, 1'b1, 100, drv_at);
-    repeat (2) @(posedge clk);
-    park("the soft ramp before it is armed");
+    wake_and_park(BIAS_EN, 3, "BIAS");
+    wake_and_park(CMP_EN, 2, "CMP");
+    wake_and_park(DRV_EN, 2, "the soft ramp before it is armed");
     wake_to_wait(drv_at);
     park("the wait for the first trip");
     wake_to_wait(drv_at);
