@@ -40,6 +40,17 @@ vreset reset_source 0 pwl(0 {en_start * vdd} 50n {en_start * vdd} 60n {vdd})
 rreset reset_source rst_n 1k
 cpgood pgood 0 1p
 
+* die substrate and supply clamps
+* The p-substrate joins the analog and power ground taps under the macro.
+* Without it AVSS hangs on its bond wire with a few femtofarads to ground,
+* and every clock or switch edge rings it near 10 GHz, which costs the
+* simulator hundreds of picosecond steps an edge.
+rsubstrate avss pgnd 5
+rclamp_avdd avdd clamp_avdd 20
+cclamp_avdd clamp_avdd avss 2p
+rclamp_vin vin clamp_vin 20
+cclamp_vin clamp_vin pgnd 2p
+
 xdut vin pgnd avdd avss sw fb vref clk en rst_n pgood ourpulsebuck
 
 * names of the sequencer's flip-flops and gated clock for the record
