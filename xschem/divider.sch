@@ -59,8 +59,13 @@ C {devices/lab_pin.sym} 1800 250 0 0 {name=l43 lab=BOT5}
 C {devices/lab_pin.sym} 1780 220 0 0 {name=l44 lab=AVSS}
 C {sky130_fd_pr/res_high_po.sym} 2100 220 0 0 {name=RB5 W=0.69 L=53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 2100 190 0 0 {name=l45 lab=BOT5}
-C {devices/lab_pin.sym} 2100 250 0 0 {name=l46 lab=AVSS}
+C {devices/lab_pin.sym} 2100 250 0 0 {name=l46 lab=BOT6}
 C {devices/lab_pin.sym} 2080 220 0 0 {name=l47 lab=AVSS}
+C {sky130_fd_pr/res_high_po.sym} 2400 220 0 0 {name=RB6 W=0.69 L=1.2 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2400 190 0 0 {name=l48 lab=BOT6}
+C {devices/lab_pin.sym} 2400 250 0 0 {name=l49 lab=AVSS}
+C {devices/lab_pin.sym} 2380 220 0 0 {name=l50 lab=AVSS}
+T {ratio trim, 1.09k: +0.71% on the bottom string lowers Vout 0.36% to centre the spread over loads and corners} 2440 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 440 0 0 {name=RR0 W=0.69 L=53 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1200 410 0 0 {name=l60 lab=SW}
 C {devices/lab_pin.sym} 1200 470 0 0 {name=l61 lab=INJ1}
