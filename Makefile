@@ -11,7 +11,7 @@ CONFIG    := signoff/ourpulsebuck.toml
 SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS   := $(patsubst xschem/%.sch,$(BUILD)/xschem/%.spice,$(SCHEMATICS))
 
-.PHONY: all netlists synth test test-rtl test-gates test-measure typical pulse-charge-mc sense-offset signoff plots clean
+.PHONY: all netlists synth test test-rtl test-gates test-measure typical pulse-charge-mc sense-offset wake-records signoff plots clean
 
 all: netlists synth cells
 
@@ -103,6 +103,7 @@ test-measure:
 	tclsh tests/measure/test_converter.tcl
 	tclsh tests/measure/test_run_times.tcl
 	tclsh tests/measure/test_pulse_charge_table.tcl
+	tclsh tests/measure/test_wake_table.tcl
 
 # converter at the typical corner, 10 and 50 mA
 typical: all
@@ -114,6 +115,18 @@ MC_JOBS ?= 2
 pulse-charge-mc: netlists
 	signoff sim $(CONFIG) pulse_gen --corner tt --samples 30 -j $(MC_JOBS) --out $(MC_OUT)
 	python3 benches/measure/pulse_charge_table.py $(MC_OUT)/spec/values.csv doc/pulse_charge_mismatch.md
+
+# wake runs to their end at every corner and load; CI stops them at the
+# bench's minutes, so their figures are kept in doc/wake_records.md
+WAKE_OUT := $(BUILD)/wake_records
+WAKE_JOBS ?= 6
+wake-records: all
+	@mkdir -p $(WAKE_OUT)
+	git describe --always --dirty --abbrev=7 > $(WAKE_OUT)/commit
+	sed '/^name = "wake"$$/,/^minutes/ s/^minutes = .*/minutes = 150/' $(CONFIG) > $(WAKE_OUT)/ourpulsebuck.toml
+	-signoff sim $(WAKE_OUT)/ourpulsebuck.toml wake -j $(WAKE_JOBS) --out $(WAKE_OUT)/runs
+	tclsh benches/measure/wake_table.tcl $(WAKE_OUT)/runs/spec/values.csv $(WAKE_OUT)/runs/spec \
+	  $(WAKE_OUT)/commit doc/wake_records.md
 
 # sense pair offset on 100 mismatch copies a corner, through the kit header
 # that signoff writes for the short unit_switch bench
