@@ -35,6 +35,18 @@ the schematic, was repeated with three bench clocks. The CPU is ngspice's analys
 
 The 1 ns edges saved 2%, too little to rerun the other corners for, and the source without
 breakpoints let the flip-flops run out of order, so the bench keeps its 0.2 ns pulse source.
+
+A third attempt removed the 10 GHz ring of the AVSS bond wire that followed every clock edge
+(converter-simulation-time.md). It halved the cost of a parked, clocked record, but the tt
+`wake` run at 10 mA then took 2,678 s, because in a wake record most points lie in the pulses of
+the soft ramp and in the flip-flops' own transitions at each edge (about 100 points an edge).
+
+## Status
+
+After these three attempts a `wake` run still needs about 45 minutes of CPU at 10 mA and more at
+100 mA, run alone, and more again beside seven other runs. The bench keeps 10 minutes in CI, its
+rows stay on the open list, and `make wake-records` runs the six decks to their end and writes
+their figures to doc/wake_records.md.
 With the gate closed and the clock still running, a microsecond of the wake record still costs
 about 100 s, and the same holds in `shutdown` (464 s for a 4 us record at ff_hot, parked from
 0.5 us on). The `.ci/run` run-time report gives the cost of every run.
