@@ -279,7 +279,9 @@ run that shows the fix. No limit was eased for any of them.
      - 240 CPU minutes for about 50 converter runs leaves under five minutes a run at trtol=3.
      - the CI budget
      - CI held to 90 minutes on 8 cores with the sum printed; the cost of one tt ``wake`` and one
-       tt ``steady`` run measured before the run list was fixed.
+       tt ``steady`` run measured after each lever (sequencer, clock source, board ring). The
+       ``wake`` runs still need about 45 minutes each, so CI stops them at 10 and
+       ``make wake-records`` runs them to their end into doc/wake_records.md.
      - the run times printed by ``.ci/run``
    * - M13
      - With a 16-cycle trip-to-PGOOD count PGOOD would rise with Vout at 1.065 to 1.139 V.
@@ -302,7 +304,10 @@ run that shows the fix. No limit was eased for any of them.
      - At the options of M1 the ff_hot 50 mA record regulated at +2.61%, and every nominal record
        lay above 1.2 V.
      - vout_accuracy at ff_hot with mismatch
-     - Centre the divider ratio on the spread of nominal Vout over loads and corners.
+     - A 1.2 um trim segment on the bottom string (+0.71%) lowers Vout by 0.36%, the centre of
+       the nominal spread of +2.78% (ff_hot, 50 mA) to -2.07% (ss_cold, 100 mA) in the
+       clean-clone run of commit 1b8723b. The spread itself, 4.85%, leaves about 1% on each side
+       for offset and Q_P mismatch, which is not enough for vout_accuracy.
      - ``steady`` vout_error_pct, nominal and mismatch
    * - M17
      - The bench-time report counted a run stopped at its time-out only to its last file.
