@@ -12,7 +12,7 @@ xcomparator AVDD AVSS MID REF CMP_EN IB_CMP REQ hyst_cmp
 
 * cycle control
 xpulse AVDD AVSS VIN SW GP REQ DRV_EN SOFT ZC VL IB_PG HS LS ZEN IDLE SD VIN_SENSE SW_SENSE pulse_gen
-xzero AVDD AVSS SW PGND ZEN SOFT IB_ZCD ZC VL LS CMP_EN zcd
+xzero AVDD AVSS SW PGND ZEN SOFT IB_ZCD ZC VL LS CMP_EN GN zcd
 
 * power stage
 xdriver VIN PGND HS LS DRV_EN GP GN driver

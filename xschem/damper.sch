@@ -4,16 +4,22 @@ K {}
 V {}
 S {}
 E {}
-T {damper: transmission gate SW-FB, about 700 ohm near 1.2 V, on while IDLE is high} -200 -200 0 0 0.4 0.4 {}
+T {damper: 700 ohm from SW to FB while IDLE is high} -200 -200 0 0 0.4 0.4 {}
 C {devices/iopin.sym} -200 0 0 0 {name=p0 lab=AVDD}
 C {devices/iopin.sym} -200 20 0 0 {name=p1 lab=AVSS}
 C {devices/iopin.sym} -200 40 0 0 {name=p2 lab=SW}
 C {devices/iopin.sym} -200 60 0 0 {name=p3 lab=FB}
 C {devices/ipin.sym} -200 80 0 0 {name=p4 lab=IDLE}
-C {sky130_fd_pr/pfet_01v8.sym} 100 0 0 0 {name=Mtp
+T {SW reaches the switch only through RS. While the switch conducts, RS takes most of the ring, so DS stays near FB; while it is off, DS follows SW from -0.85 V to VIN and MPC, with its gate on AVSS, keeps MS away from it.} -200 120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 100 0 0 0 {name=RS W=2.85 L=1.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 100 -30 0 0 {name=lRSP lab=SW}
+C {devices/lab_pin.sym} 100 30 0 0 {name=lRSM lab=DS}
+C {devices/lab_pin.sym} 80 0 0 0 {name=lRSB lab=AVSS}
+T {about 310 ohm: half the damping resistance} 130 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MPC
 L=0.15
-W=13.0
-nf=2
+W=70
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -23,14 +29,15 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 120 30 0 0 {name=l0D lab=SW}
-C {devices/lab_pin.sym} 80 0 0 0 {name=l0G lab=IDLE_B}
-C {devices/lab_pin.sym} 120 -30 0 0 {name=l0S lab=FB}
-C {devices/lab_pin.sym} 120 0 0 0 {name=l0B lab=AVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Mtn
+C {devices/lab_pin.sym} 420 -30 0 0 {name=lMPCT lab=MID}
+C {devices/lab_pin.sym} 380 0 0 0 {name=lMPCG lab=AVSS}
+C {devices/lab_pin.sym} 420 30 0 0 {name=lMPCB2 lab=DS}
+C {devices/lab_pin.sym} 420 0 0 0 {name=lMPCB lab=AVDD}
+T {cascode, so MID never falls below |Vtp|; about 150 ohm} 450 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MS
 L=0.15
-W=4.0
-nf=1
+W=70
+nf=7
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -38,15 +45,16 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 320 -30 0 0 {name=l1D lab=SW}
-C {devices/lab_pin.sym} 280 0 0 0 {name=l1G lab=IDLE}
-C {devices/lab_pin.sym} 320 30 0 0 {name=l1S lab=FB}
-C {devices/lab_pin.sym} 320 0 0 0 {name=l1B lab=AVSS}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 0 0 0 {name=Mip
+C {devices/lab_pin.sym} 820 -30 0 0 {name=lMST lab=FB}
+C {devices/lab_pin.sym} 780 0 0 0 {name=lMSG lab=IDLE_B}
+C {devices/lab_pin.sym} 820 30 0 0 {name=lMSB2 lab=MID}
+C {devices/lab_pin.sym} 820 0 0 0 {name=lMSB lab=AVDD}
+T {switch, about 150 ohm with FB at 1.2 V} 850 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 0 0 0 {name=Mip
 L=0.15
-W=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -57,13 +65,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X}
-C {devices/lab_pin.sym} 520 30 0 0 {name=l2D lab=IDLE_B}
-C {devices/lab_pin.sym} 480 0 0 0 {name=l2G lab=IDLE}
-C {devices/lab_pin.sym} 520 -30 0 0 {name=l2S lab=AVDD}
-C {devices/lab_pin.sym} 520 0 0 0 {name=l2B lab=AVDD}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=Min
+C {devices/lab_pin.sym} 1220 -30 0 0 {name=lMipT lab=AVDD}
+C {devices/lab_pin.sym} 1180 0 0 0 {name=lMipG lab=IDLE}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=lMipB2 lab=IDLE_B}
+C {devices/lab_pin.sym} 1220 0 0 0 {name=lMipB lab=AVDD}
+T {holds IDLE_B against the kick of MS; high Vt leaks little while parked} 1250 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=Min
 L=0.15
-W=0.5
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -74,7 +83,8 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 720 -30 0 0 {name=l3D lab=IDLE_B}
-C {devices/lab_pin.sym} 680 0 0 0 {name=l3G lab=IDLE}
-C {devices/lab_pin.sym} 720 30 0 0 {name=l3S lab=AVSS}
-C {devices/lab_pin.sym} 720 0 0 0 {name=l3B lab=AVSS}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=lMinT lab=IDLE_B}
+C {devices/lab_pin.sym} 1580 0 0 0 {name=lMinG lab=IDLE}
+C {devices/lab_pin.sym} 1620 30 0 0 {name=lMinB2 lab=AVSS}
+C {devices/lab_pin.sym} 1620 0 0 0 {name=lMinB lab=AVSS}
+T {holds IDLE_B low against the kick of MS} 1650 -10 0 0 0.2 0.2 {}

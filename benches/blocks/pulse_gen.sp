@@ -133,7 +133,7 @@ vdrv drvd 0 pwl(0 0 20n 0 21n {vdd}
 rdrv drvd drv_en 1k
 
 xdut avdd 0 vin sw gp req drv_en soft zc vl ibpg hs ls zen idle sd vin_sense sw_sense pulse_gen
-xzcd avdd 0 sw 0 zen soft ibzc zc vl ls avdd zcd
+xzcd avdd 0 sw 0 zen soft ibzc zc vl ls avdd gn zcd
 
 * The kit header sets MC_MM_SWITCH to 1 in mismatch samples, which run
 * only the clean pulse.

@@ -78,7 +78,7 @@ rcmp cmpd cmp_en 1k
 vsoft softd 0 pwl(0 0 2000n 0 2010n {vdd} 2800n {vdd} 2810n 0)
 rsoft softd soft 1k
 
-xdut avdd 0 sw 0 zen soft ibias zc vl ls cmp_en zcd
+xdut avdd 0 sw 0 zen soft ibias zc vl ls cmp_en gn zcd
 
 * fan-out in pulse_gen (ZC into the ARMED reset, VL into the CCM set) and wire
 xzcload zc dvdd 0 0 0 0 dvdd dvdd r_arm sky130_fd_sc_hd__a211o_1

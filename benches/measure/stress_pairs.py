@@ -4,7 +4,7 @@ import sys
 
 KIT_INPUTS = {'inv_1': 1, 'inv_4': 1, 'nand2_1': 2, 'nor2_1': 2}
 ZCD_PORTS = dict(AVDD='avdd', AVSS='0', SW='sw', PGND='0', EN='zen', SOFT='soft', IBIAS='ibias',
-                 ZC='zc', VL='vl', LS='ls', CMP_EN='cmp_en')
+                 ZC='zc', VL='vl', LS='ls', CMP_EN='cmp_en', GN='gn')
 DAMPER_PORTS = dict(AVDD='avdd', AVSS='0', SW='sw', FB='fb', IDLE='idle')
 
 

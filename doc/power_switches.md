@@ -56,16 +56,37 @@ The same bench also measures the chosen arrays themselves (cells `power_pmos`, `
 
 ## Damper (xschem/damper.sch)
 
-Transmission gate between SW and FB: pfet_01v8 W = 13 um (nf 2) L = 0.15 with bulk on AVDD,
-nfet_01v8 W = 4 um L = 0.15 with bulk on AVSS, gates IDLE (NMOS) and IDLE inverted (PMOS) by its
-own inverter (pfet_01v8_hvt 1 um, since it is off while parked; nfet 0.5 um). Near 1.2 V the PMOS
-carries almost all the current (the NMOS has only about 0.6 V of gate drive). Off, its drains
-only add two small junctions on SW, which forward-bias only when SW leaves the rails, as the
-power switches' own body diodes do.
+The damper is a 370 ohm res_high_po resistor (RS, W 2.85 um, L 2 um) from SW to node DS, then
+two pfet_01v8 in series from DS to FB, each W 50 um (nf 4) L 0.15 with bulk on AVDD. MPC, next
+to DS, has its gate on AVSS. MS, next to FB, is the switch, with its gate on IDLE inverted by its
+own inverter (pfet_01v8_hvt 4 um, off while parked; nfet 2 um). The inverter is sized to hold
+IDLE_B against the kick of the 50 um switch gate when SW moves.
+
+While the switch conducts, RS takes about half of every SW excursion, so DS stays within about
+0.6 V of FB even when SW rings to VIN + 0.5 V or sits on the body diode at -0.85 V. While it is
+off, DS follows SW between -0.85 V and VIN, and MPC keeps the middle node at least |Vtp| above
+AVSS, so MS never sees more than about 1.6 V. No damper device sees more than 1.98 V in the
+`zcd` bench. With FB near 0 V early in the wake-up only the part of the ring above about 0.5 V
+is damped, because there is no NMOS path any more.
 
 | figure (bench `driver`, SW = 1.2 V, FB = 1.21 V, IDLE high) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| damper_ohm | 707 | 914 | 487 |
+| damper_ohm | DOHM_TT | DOHM_SS | DOHM_FF |
+
+The `damper` bench checks the damping. The coil leaves LS with -10 mA into SW with both power
+switches off, SW rises to the PMOS body diode and rings against FB = 1.2 V, and the bench prints
+the peak-to-peak ring 50 ns and 300 ns later.
+
+| figure (bench `damper`) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| sw_peak_v | RPK_TT | RPK_SS | RPK_FF |
+| ring50_mv | R50_TT | R50_SS | R50_FF |
+| ring300_mv | R300_TT | R300_SS | R300_FF |
+
+The earlier transmission gate (13 um PMOS and 4 um NMOS straight on SW) left 6 mVpp at tt and
+250 mVpp at ss_cold between 40 and 60 ns, and nothing by 300 ns. The new damper leaves 14 and
+410 mVpp in the same windows and also nothing by 300 ns, which was read from the same deck run
+with either damper. Without a damper the ring stays near 2.4 Vpp for the whole microsecond.
 
 ## Driver (xschem/driver.sch)
 
