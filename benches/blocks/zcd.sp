@@ -116,6 +116,11 @@ let zc_trip_ma = (0.3 - 0.545e6 * (t_zc - 420e-9)) * 1e3
 meas tran t_cross when v(sw)=$&v_zcs rise=1 from=420n to=990n
 let zc_delay_ns = (t_zc - t_cross) * 1e9
 
+* VL ready: GN rising to VL falling with 40 mA in the coil, far under the valley
+meas tran t_gnrise when v(gn)=$&vh rise=1 from=1300n to=1320n
+meas tran t_vlready when v(vl)=$&vh fall=1 from=1300n to=1350n
+let vl_ready_ns = (t_vlready - t_gnrise) * 1e9
+
 * valley trip, soft level: the same slope from 2220 ns
 meas tran t_vlsoft when v(vl)=$&vh fall=1 from=2220n to=2540n
 let vl_trip_soft_ma = (0.3 - 0.545e6 * (t_vlsoft - 2220e-9)) * 1e3
@@ -149,6 +154,7 @@ echo "zc_delay_ns = $&zc_delay_ns"
 echo "zc_glitch_v = $&zc_glitch"
 echo "vl_trip_run_ma = $&vl_trip_run_ma"
 echo "vl_trip_soft_ma = $&vl_trip_soft_ma"
+echo "vl_ready_ns = $&vl_ready_ns"
 echo "settle_zc_wrong = $&settle_zc_wrong"
 echo "settle_vl_wrong = $&settle_vl_wrong"
 echo "iq_ua = $&iq_ua"
