@@ -237,9 +237,11 @@ run that shows the fix. No limit was eased for any of them.
      - SW at -0.49 V on the body diode puts 2.47 V across the gate oxide of the zcd replicas and
        the damper.
      - reliability and upset
-     - Replicas conduct only while LS is on (their gates rise about 6 ns after LS), and the two
-       units that touch SW park their gates near the threshold. The damper and several nodes
-       that dip below ground still exceed the bound, so the row is open.
+     - Replicas conduct only while LS is on, from just after GN rises, and their gates stop near
+       0.94 AVDD. The two units that touch SW park their gates near 0.6 V. The damper reaches SW
+       through a 310 ohm resistor and a cascode. The row is met at tt and ss_cold; at ff_hot
+       edges on EN_B, LS and the ready logic still push nodes a few tens of millivolts past the
+       rails, so it is open there.
      - ``zcd`` device_v_max (zcd_device_voltage, at most 1.98 V)
    * - M7
      - The kit's cell netlists carry no junction areas and the logic nets no wire load.
@@ -252,7 +254,8 @@ run that shows the fix. No limit was eased for any of them.
        light loads, a resistor bias and ZEN held high.
      - comparator_delay, zero_cross_delay
      - Real fan-out and wire on REQ, ZC and VL, bias from the bias cell, ZEN toggled each pulse,
-       20% margin on both delays.
+       20% margin on both delays. The zero-cross margin is reached at ff_hot only, so that row
+       is open.
      - ``hyst_cmp`` comparator_delay_margin; ``zcd`` zero_cross_delay_margin
    * - M9
      - L5 still open in the landed zcd: the mirror switched on ZEN and VL rested low.
@@ -290,7 +293,8 @@ run that shows the fix. No limit was eased for any of them.
      - In a CCM hand-over SW sits at -0.6 to -0.85 V, pulls SZ and O1Z below ground, and puts
        about 2.5 V from gate to drain on XM2Z each cycle.
      - device stress on every CCM cycle
-     - Besides gating the replicas from LS, clamp or cascode O1Z and O1V.
+     - Besides gating the replicas from LS, O1Z and O1V have floors from VG, MKZ and MKV hold
+       them as soon as LS falls, and O2Z and O2V are held high until the chains are ready.
      - ``zcd`` device_v_max through a CCM hand-over and a body-diode decay
    * - M15
      - The bias row allowed a 2 us start while the step before CMP_EN is now 0.5 us, and a

@@ -56,37 +56,36 @@ The same bench also measures the chosen arrays themselves (cells `power_pmos`, `
 
 ## Damper (xschem/damper.sch)
 
-The damper is a 370 ohm res_high_po resistor (RS, W 2.85 um, L 2 um) from SW to node DS, then
-two pfet_01v8 in series from DS to FB, each W 50 um (nf 4) L 0.15 with bulk on AVDD. MPC, next
+The damper is a 310 ohm res_high_po resistor (RS, W 2.85 um, L 1.5 um) from SW to node DS, then
+two pfet_01v8 in series from DS to FB, each W 70 um (nf 7) L 0.15 with bulk on AVDD. MPC, next
 to DS, has its gate on AVSS. MS, next to FB, is the switch, with its gate on IDLE inverted by its
-own inverter (pfet_01v8_hvt 4 um, off while parked; nfet 2 um). The inverter is sized to hold
-IDLE_B against the kick of the 50 um switch gate when SW moves.
+own inverter (pfet_01v8_hvt 4 um, off while parked, and nfet 2 um). The inverter is sized to hold
+IDLE_B against the kick of the 70 um switch gate when SW moves.
 
 While the switch conducts, RS takes about half of every SW excursion, so DS stays within about
 0.6 V of FB even when SW rings to VIN + 0.5 V or sits on the body diode at -0.85 V. While it is
 off, DS follows SW between -0.85 V and VIN, and MPC keeps the middle node at least |Vtp| above
-AVSS, so MS never sees more than about 1.6 V. No damper device sees more than 1.98 V in the
-`zcd` bench. With FB near 0 V early in the wake-up only the part of the ring above about 0.5 V
-is damped, because there is no NMOS path any more.
+AVSS, so MS sees at most about 1.6 V. There is no NMOS path any more, so with FB near 0 V early
+in the wake-up only the part of the ring above about 0.5 V is damped.
 
 | figure (bench `driver`, SW = 1.2 V, FB = 1.21 V, IDLE high) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| damper_ohm | DOHM_TT | DOHM_SS | DOHM_FF |
+| damper_ohm | 576 | 690 | 471 |
 
-The `damper` bench checks the damping. The coil leaves LS with -10 mA into SW with both power
+The `damper` bench shows the damping. The coil leaves LS with -10 mA into SW with both power
 switches off, SW rises to the PMOS body diode and rings against FB = 1.2 V, and the bench prints
-the peak-to-peak ring 50 ns and 300 ns later.
+the peak and the peak-to-peak ring between 40 and 60 ns and between 280 and 320 ns.
 
 | figure (bench `damper`) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| sw_peak_v | RPK_TT | RPK_SS | RPK_FF |
-| ring50_mv | R50_TT | R50_SS | R50_FF |
-| ring300_mv | R300_TT | R300_SS | R300_FF |
+| sw_peak_v | 2.472 | 2.346 | 2.543 |
+| ring50_mv | 92 | 252 | 28 |
+| ring300_mv | 0 | 0 | 0 |
 
-The earlier transmission gate (13 um PMOS and 4 um NMOS straight on SW) left 6 mVpp at tt and
-250 mVpp at ss_cold between 40 and 60 ns, and nothing by 300 ns. The new damper leaves 14 and
-410 mVpp in the same windows and also nothing by 300 ns, which was read from the same deck run
-with either damper. Without a damper the ring stays near 2.4 Vpp for the whole microsecond.
+The same deck run outside signoff with the earlier transmission gate (13 um PMOS and 4 um NMOS
+straight on SW, 707, 914 and 487 ohm) gave 80, 248 and 21 mVpp between 40 and 60 ns and also
+nothing by 300 ns, so the damping is kept. Without a damper the ring stays near 2.4 Vpp for the
+whole microsecond.
 
 ## Driver (xschem/driver.sch)
 
@@ -123,7 +122,7 @@ driver's VIN current averaged over 2.5 to 3 us, 1.85 us after DRV_EN fell (trans
 At 1.7 MHz (50 mA) the driver energy is about 0.17 mW at tt, inside the 0.5 mW line for gates
 and SW charge. Waveforms were looked at once at tt: SW sits on the NMOS body diode
 (-0.6 to -0.7 V) during both dead times and rings to about 2.45 V (PMOS body diode) after the last LS,
-then the damper brings it within 6 mV of 1.2 V in about 70 ns (one overshoot to 1.02 V).
+then the earlier damper brought it within 6 mV of 1.2 V in about 70 ns (one overshoot to 1.02 V).
 
 ## Open
 

@@ -11,4 +11,6 @@ The replica gates (RG) rise about 7 ns after LS, once GN has pulled SW off the b
 
 The fix keeps O1V clamped while the chains settle, so the first stage never leaves its safe state, and VL follows the comparator about 15 ns after LS at tt. The ZC chain has seven units and settles before the blanking ends.
 
-At ss_cold the pulse_gen bench (`signoff sim signoff/ourpulsebuck.toml pulse_gen --corner ss_cold`, schematic) still gives one pulse instead of two in blank_hold, ls_runt1 and ls_runt2: VL is released later there (res_high_po at its high corner, slower gates) and must then climb from the clamped state on 12 uA, so it is not low yet when REQ asks for the CCM hand-over. Shorter VL chains, with more branch current, would settle before the blanking ends and remove the READY delay; that change is not made yet, and pulse_gen_cases is on the open list.
+At ss_cold the pulse_gen bench (`signoff sim signoff/ourpulsebuck.toml pulse_gen --corner ss_cold`, schematic) still gives one pulse instead of two in blank_hold, ls_runt1 and ls_runt2: VL is released later there (res_high_po at its high corner, slower gates) and must then climb from the clamped state on 12 uA, so it is not low yet when REQ asks for the CCM hand-over. Shorter VL chains settle before the blanking ends and allow a short READY delay, and that is the fix now in place.
+
+A later rerun found a second cause at ss_cold, a false ZC in the clean pulse from which the bench places its cases (see the note "zcd: false ZC at ss_cold ends the first LS at the blanking"). The VL chains now use units of W 3.5, 19 with SOFT and 22 without, and the ZC chain 4 units of W 4.7, so the chains carry a quarter of the gate charge and settle in about 2 ns. READY follows RG by 2.5 ns (15 kohm and 200 fF) and ends with LS, and the replica gates follow GN instead of a fixed delay after LS. MKV now lets O1V go as soon as RG rises, because MH4 and the ready gate on VL hold VL high through the kick, so O1V has settled when VL is let go. The zcd bench prints `vl_ready_ns`, from GN rising to VL falling with 40 mA in the coil: 6.10 ns at tt, 9.27 ns at ss_cold and 5.56 ns at ff_hot. With the driver's dead time of 1.5 to 3.6 ns that is inside the pulse_gen blanking at every corner (14.9, 22.4 and 11.2 ns after LS), and pulse_gen_cases is 0 at tt, ss_cold and ff_hot (`signoff sim signoff/ourpulsebuck.toml zcd --corner X` and `... pulse_gen --corner X`, schematic).
