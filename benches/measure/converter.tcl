@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
 # Converter figures from a bench's waveform file
 #
-# Usage: converter.tcl MODE FILE [PERIODS]
-# (steady takes PERIODS from a column named periods when it is not given)
-#   steady    whole switching periods at the end of the record
+# Usage: converter.tcl MODE FILE [PERIODS [FRACTION]]
+# (steady takes PERIODS and FRACTION from columns named periods and settle
+# when they are not given)
+#   steady    the last PERIODS whole switching periods, once every two
+#             consecutive ones agree within FRACTION
 #   wake      wake-up from the EN edge to the end of the record
 #   wake_park wake-up steps, then parking from an EN fall before the trip
 #   noload    parking from RUN, the charged restart, and the input current
@@ -266,6 +268,32 @@ proc measure_state {record} {
     figure ls_unarmed $unarmed
 }
 
+# Count high-side pulses after which no low side starts before the next
+# one. In RUN every charge trip arms the low side, so such a pulse was ended
+# by something else, such as the HS latch changing state inside one time
+# step. A pulse that ends within a nanosecond of the record's end is left out.
+proc measure_high_side_ends {record} {
+    set times [dict get $record time]
+    set record_end [lindex $times end]
+    set starts [rises $record hs_set]
+    set ends [falls $record hs_set]
+    set low_sides [rises $record ls_set]
+    set unarmed 0
+    foreach start $starts next [concat [lrange $starts 1 end] Inf] {
+        set end [lindex $ends [lsearch -sorted -real -bisect $ends $next]]
+        if {$end eq "" || $end < $start || $record_end - $end < 1e-9} continue
+        set armed 0
+        foreach low_side $low_sides {
+            if {$low_side > $start && $low_side < $next} {
+                set armed 1
+                break
+            }
+        }
+        if {!$armed} {incr unarmed}
+    }
+    figure hs_ends_unarmed $unarmed
+}
+
 # clock edges strictly between two times
 proc cycles {clock start stop} {
     set count 0
@@ -339,7 +367,7 @@ proc measure_ends {record} {
     figure bias_end [dict get $record final bias_en]
 }
 
-proc measure_steady {record periods} {
+proc measure_steady {record periods fraction} {
     global nominal_vout
     set times [dict get $record time]
     set edges [rises $record hs]
@@ -355,6 +383,16 @@ proc measure_steady {record periods} {
     foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {lappend lengths [expr {$b - $a}]}
     set mean_period [expr {($stop - $start) / $periods}]
     set spread [expr {[tcl::mathfunc::max {*}$lengths] - [tcl::mathfunc::min {*}$lengths]}]
+
+    # largest change from one period to the next, against the earlier one
+    set largest 0.0
+    foreach before [lrange $lengths 0 end-1] period [lrange $lengths 1 end] {
+        set largest [expr {max($largest, abs($period - $before) / $before)}]
+    }
+    if {$largest > $fraction} {
+        fail [format "the last %d periods are not steady: consecutive periods differ by up to %.3g %% (at most %.3g %%), spread %.3g %%" \
+            $periods [expr {$largest * 100}] [expr {$fraction * 100}] [expr {$spread / $mean_period * 100}]]
+    }
 
     lassign [window_stats $times [column $record vout] $start $stop] vout_mean vout_high vout_low
     lassign [window_stats $times [column $record pin] $start $stop] pin_mean
@@ -376,6 +414,7 @@ proc measure_steady {record periods} {
     figure il_neg_ma [expr {$il_low < 0 ? -$il_low * 1e3 : 0.0}]
     figure efficiency_pct [expr {$pout_mean / $pin_mean * 100}]
     figure fsw_khz [expr {1e-3 / $mean_period}]
+    figure period_step_pct [expr {$largest * 100}]
 }
 
 proc measure_wake {record} {
@@ -446,15 +485,22 @@ proc measure_step {record} {
     figure recovery_us [expr {($recovered - $step) * 1e6}]
 }
 
-lassign $argv mode path periods
+lassign $argv mode path periods fraction
 switch -- $mode {
     steady {
         set record [read_record $path {vout il pin pout} [concat $state_columns hs load]]
         if {$periods eq "" && [dict exists $record first periods]} {
             set periods [expr {int([dict get $record first periods])}]
         }
-        if {![string is integer -strict $periods] || $periods < 1} {fail "steady needs a period count"}
-        measure_steady $record $periods
+        if {![string is integer -strict $periods] || $periods < 2} {fail "steady needs a period count of at least 2"}
+        if {$fraction eq "" && [dict exists $record first settle]} {
+            set fraction [dict get $record first settle]
+        }
+        if {![string is double -strict $fraction] || !($fraction > 0 && $fraction < 1)} {
+            fail "steady needs a settling fraction between 0 and 1"
+        }
+        measure_steady $record $periods $fraction
+        measure_high_side_ends $record
     }
     wake {
         set record [read_record $path {vout il} [concat $state_columns $sequence_columns hs]]

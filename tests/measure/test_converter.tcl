@@ -211,7 +211,7 @@ proc run_shutdown {name settings {changes {}}} {
 # steady record: HS pulses with given periods, a triangle on Vout and the
 # coil, the load switched on at load_at (negative: on from the start), coil
 # dips as {period depth sample}, and per period the cycle of the pulse
-# generator: normal, notrip, late_trip or early_ls
+# generator: normal, notrip, late_trip, early_ls or no_ls
 proc steady_rows {periods {options {}}} {
     set options [dict merge {load_at 0.5e-6 dips {} cycles {} strays {}} $options]
     dict with options {}
@@ -239,6 +239,8 @@ proc steady_rows {periods {options {}}} {
             }
             if {$cycle eq "early_ls"} {
                 set ls [expr {$phase >= 0.1 && $phase < 0.2}]
+            } elseif {$cycle eq "no_ls"} {
+                set ls 0
             } else {
                 set ls [expr {$phase >= 0.32 && $phase < 0.6}]
             }
@@ -266,7 +268,7 @@ foreach {label periods dips} {
     "long period first, deeper dip late" {1e-6 1.1e-6 1e-6 1e-6 1e-6} {0 0.050 10 0 0.020 40 3 0.030 40}
 } {
     set path [write_record steady.dat $columns [steady_rows $periods [dict create dips $dips]]]
-    set figures [run steady $path 4]
+    set figures [run steady $path 4 0.15]
     check "steady $label: exit 0" {[dict get $figures exit] == 0}
     check "steady $label: error 2.5 %" {[near $figures vout_error_pct 2.5 0.05]}
     check "steady $label: ripple 10 mV" {[near $figures ripple_mv 10.0 0.5]}
@@ -281,19 +283,19 @@ foreach {label periods dips} {
 
 # negative current: none, load on from the start, load never on, no load column
 set path [write_record positive.dat $columns [steady_rows $five]]
-check "steady without a negative coil current: 0 mA" {[near [run steady $path 4] il_neg_ma 0.0 0]}
+check "steady without a negative coil current: 0 mA" {[near [run steady $path 4 0.02] il_neg_ma 0.0 0]}
 set path [write_record load_on.dat $columns [steady_rows $five {load_at -1 dips {0 0.050 10}}]]
-check "steady with the load on from the start: 50 mA" {[near [run steady $path 4] il_neg_ma 50.0 0.01]}
+check "steady with the load on from the start: 50 mA" {[near [run steady $path 4 0.02] il_neg_ma 50.0 0.01]}
 set path [write_record load_off.dat $columns [steady_rows $five {load_at 1 dips {3 0.020 40}}]]
-check "steady with the load never on fails" {[fails [run steady $path 4]]}
+check "steady with the load never on fails" {[fails [run steady $path 4 0.02]]}
 lassign [drop_column $columns [steady_rows $five] load] reduced rows
-check "steady without a load column fails" {[fails [run steady [write_record no_load_column.dat $reduced $rows] 4]]}
+check "steady without a load column fails" {[fails [run steady [write_record no_load_column.dat $reduced $rows] 4 0.02]]}
 
 # state changes without a clock edge: a glitch counts twice
 set path [write_record stray.dat $columns [steady_rows $five {strays {2.31e-6}}]]
-check "steady with one unclocked change: 1" {[near [run steady $path 4] state_changes 1 0]}
+check "steady with one unclocked change: 1" {[near [run steady $path 4 0.02] state_changes 1 0]}
 set path [write_record glitch.dat $columns [steady_rows $five {strays {1.31e-6 1.35e-6}}]]
-check "steady with a glitch: 2" {[near [run steady $path 4] state_changes 2 0]}
+check "steady with a glitch: 2" {[near [run steady $path 4 0.02] state_changes 2 0]}
 
 # LS sets without a trip during the HS pulse before them
 foreach {label cycles expected} {
@@ -303,7 +305,17 @@ foreach {label cycles expected} {
     "two cycles without a trip" {notrip normal normal normal notrip} 2
 } {
     set path [write_record unarmed.dat $columns [steady_rows $five [dict create cycles $cycles]]]
-    check "steady, $label: ls_unarmed $expected" {[near [run steady $path 4] ls_unarmed $expected 0]}
+    check "steady, $label: ls_unarmed $expected" {[near [run steady $path 4 0.02] ls_unarmed $expected 0]}
+}
+
+# high-side pulses that no low side follows
+foreach {label cycles expected} {
+    "every HS followed by LS" {normal normal normal normal normal} 0
+    "no LS after the second HS" {normal no_ls normal normal normal} 1
+    "no LS after the first and last HS" {no_ls normal normal normal no_ls} 2
+} {
+    set path [write_record hs_ends.dat $columns [steady_rows $five [dict create cycles $cycles]]]
+    check "steady, $label: hs_ends_unarmed $expected" {[near [run steady $path 4 0.02] hs_ends_unarmed $expected 0]}
 }
 
 # an LS set before any HS set, and one after HS high from the start
@@ -311,21 +323,48 @@ set rows [steady_rows $five]
 foreach k {0 1 2 3 4 5} {lset rows $k 10 0}
 foreach k {2 3} {lset rows $k 11 1}
 set path [write_record ls_first.dat $columns $rows]
-check "steady, LS set before any HS set: ls_unarmed 1" {[near [run steady $path 4] ls_unarmed 1 0]}
+check "steady, LS set before any HS set: ls_unarmed 1" {[near [run steady $path 4 0.02] ls_unarmed 1 0]}
 set rows [steady_rows $five]
 lset rows 0 10 1
 set path [write_record hs_start.dat $columns $rows]
-check "steady, HS high from the start: ls_unarmed 1" {[near [run steady $path 4] ls_unarmed 1 0]}
+check "steady, HS high from the start: ls_unarmed 1" {[near [run steady $path 4 0.02] ls_unarmed 1 0]}
 
 # steady with too few pulses fails
 set path [write_record few.dat $columns [steady_rows {1e-6 1e-6}]]
-check "steady with too few pulses fails" {[fails [run steady $path 4]]}
+check "steady with too few pulses fails" {[fails [run steady $path 4 0.02]]}
 
-# steady takes the period count from a column
+# steady takes the period count and the settling fraction from columns
 set rows {}
-foreach row [steady_rows {1e-6 1e-6 1e-6}] {lappend rows [linsert $row end 2]}
-set path [write_record counted.dat [linsert $columns end periods] $rows]
-check "steady reads its period count" {[near [run steady $path] fsw_khz 1000.0 1.0]}
+foreach row [steady_rows {1e-6 1e-6 1e-6}] {lappend rows [linsert $row end 2 0.02]}
+set path [write_record counted.dat [concat $columns periods settle] $rows]
+check "steady reads its period count and fraction" {[near [run steady $path] fsw_khz 1000.0 1.0]}
+set path [write_record uncounted.dat [concat $columns periods] [lmap row $rows {lrange $row 0 end-1}]]
+check "steady without a fraction fails" {[fails [run steady $path]]}
+foreach {label fraction} {zero 0 one 1 garbled 0.0x2} {
+    check "steady with a $label fraction fails" {[fails [run steady [file join $work steady.dat] 4 $fraction]]}
+}
+check "steady with one period fails" {[fails [run steady [file join $work steady.dat] 1 0.02]]}
+
+# Settling: a start transient ahead of the last four periods is left out,
+# and the last four must change by less than 2 % from one to the next.
+# Periods of 1.015 and 1.025 us after 1 us sit on either side of it. A
+# rise is interpolated half a sample ahead of its row, and a sample is a
+# fiftieth of the period before it, so they measure 1.01485 and 1.02475 us.
+puts "steady settling"
+set path [write_record settling.dat $columns [steady_rows {1.6e-6 1.3e-6 1.1e-6 1e-6 1e-6 1e-6 1e-6 1e-6}]]
+set figures [run steady $path 4 0.02]
+check "steady after a start transient: spread 0 %" {[near $figures period_var_pct 0.0 0.01]}
+check "steady after a start transient: 1000 kHz" {[near $figures fsw_khz 1000.0 0.5]}
+set path [write_record step_low.dat $columns [steady_rows {1.6e-6 1e-6 1e-6 1e-6 1.015e-6 1.015e-6}]]
+set figures [run steady $path 4 0.02]
+check "steady with a 1.5 % step: exit 0" {[dict get $figures exit] == 0}
+check "steady with a 1.5 % step: step 1.485 %" {[near $figures period_step_pct 1.485 0.005]}
+check "steady with a 1.5 % step: spread 1.489 %" {[near $figures period_var_pct 1.489 0.005]}
+set path [write_record step_high.dat $columns [steady_rows {1e-6 1e-6 1e-6 1e-6 1.025e-6 1.025e-6}]]
+check "steady with a 2.5 % step fails" {[fails [run steady $path 4 0.02]]}
+check "steady with a 2.5 % step passes at 3 %" {[near [run steady $path 4 0.03] period_step_pct 2.475 0.005]}
+set path [write_record alternating.dat $columns [steady_rows {1e-6 1.1e-6 1e-6 1.1e-6 1e-6 1.1e-6}]]
+check "steady with alternating periods fails" {[fails [run steady $path 4 0.02]]}
 
 # wake: Vout from EN overshoots to 1.25 V and is inside 2 % of 1.2 V 8 us after it
 puts "wake"
@@ -567,22 +606,22 @@ set columns [list time vout il hs pin pout load avdd gclk rst_n hs_set ls_set tr
 set rows [steady_rows $five]
 lset rows 10 1 garbage
 set path [write_record garbled.dat $columns $rows]
-check "a garbled value fails" {[fails [run steady $path 4]]}
+check "a garbled value fails" {[fails [run steady $path 4 0.02]]}
 set rows [steady_rows $five]
 lset rows 10 1 nan
-check "a NaN fails" {[fails [run steady [write_record nan.dat $columns $rows] 4]]}
+check "a NaN fails" {[fails [run steady [write_record nan.dat $columns $rows] 4 0.02]]}
 set rows [steady_rows $five]
 lset rows 10 [lrange [lindex $rows 10] 0 end-1]
-check "a short line fails" {[fails [run steady [write_record short.dat $columns $rows] 4]]}
+check "a short line fails" {[fails [run steady [write_record short.dat $columns $rows] 4 0.02]]}
 set rows [steady_rows $five]
 lset rows 10 [linsert [lindex $rows 10] end 0]
-check "a long line fails" {[fails [run steady [write_record long.dat $columns $rows] 4]]}
+check "a long line fails" {[fails [run steady [write_record long.dat $columns $rows] 4 0.02]]}
 lassign [drop_column $columns [steady_rows $five] pout] reduced rows
-check "a missing column fails" {[fails [run steady [write_record nocolumn.dat $reduced $rows] 4]]}
+check "a missing column fails" {[fails [run steady [write_record nocolumn.dat $reduced $rows] 4 0.02]]}
 set rows [steady_rows $five]
 lset rows 20 0 0.0
-check "time running backwards fails" {[fails [run steady [write_record backwards.dat $columns $rows] 4]]}
-check "a missing file fails" {[fails [run steady [file join $work absent.dat] 4]]}
+check "time running backwards fails" {[fails [run steady [write_record backwards.dat $columns $rows] 4 0.02]]}
+check "a missing file fails" {[fails [run steady [file join $work absent.dat] 4 0.02]]}
 check "an unknown mode fails" {[fails [run settle [file join $work steady.dat]]]}
 
 finish
