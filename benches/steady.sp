@@ -1,17 +1,32 @@
 * ourpulsebuck steady state at one load
 
 * start in RUN at the trip level with CLK held low
+* Vout starts 5 mV from 1.2 V, so the midpoint lies beyond the hysteresis.
+* At the comparator's balance point the operating point of its
+* positive-feedback load is metastable. From 10 mA up REQ is high from the
+* start. At 1 mA the output falls only 1 mV a microsecond, so a first pulse
+* from under the trip level would lengthen the first period by about 10%,
+* and the record waits above it for the first trip instead.
 .param en_start = 1
 .param t_en = 10n
 .param t_off = 1
 .param t_back = 2
-.param vout_start = 1.2
-.param t_load = 50n
+.param vout_start = {iload < 5m ? 1.205 : 1.195}
 
 * Mismatch samples only judge the mean, so they measure four periods.
 .param periods = {iload < 5m ? 2 : (MC_MM_SWITCH > 0 ? 4 : 20)}
 .param period_guess = {max(30n / iload, 330n)}
-.param t_stop = {t_load + 3u + (periods + 1) * period_guess}
+
+* The measurement takes the last `periods` periods and requires every two
+* consecutive ones to agree within settle_fraction. With the coil at the
+* load current the record settles within a few periods, which one expected
+* period and the margin of period_guess hold. At 1 mA every slow node has
+* settled long before the first period ends. Mismatch samples allow three
+* expected periods, because their four periods leave no margin.
+.param settle_fraction = 0.02
+.param t_settle = {iload < 5m ? 3u : (MC_MM_SWITCH > 0 ? 3 : 1) * period_guess}
+.param t_stop = {t_settle + (periods + 1) * period_guess}
+
 * The converter idles between pulses at light load, so a longer step
 * ceiling there saves points; pulses and comparator trips set their own
 * steps through the truncation check.
@@ -21,18 +36,24 @@
 .include $ROOT/benches/board.spice
 .include $ROOT/benches/preset_run.spice
 
+* coil at the load current
+* This .ic follows the preset's and replaces its SW voltage, so the coil
+* path from SW to VOUT (bond wire and coil, 0.125 ohm) carries the load
+* current in the operating point. The injection node X, the midpoint and
+* the reference then start at their operating point with it.
+.ic v(sw)={vout_start + iload * 0.125}
+
 * clock held low
 vclock clock_source 0 0
 
-* load switched on just after the start
-vload_gate load_gate 0 pwl(0 0 {t_load} 0 {t_load + 20n} 1)
-sload vout load_node load_gate 0 load_switch
-.model load_switch sw vt=0.5 vh=0.1 ron=1m roff=1g
-vload load_node load_return 0
+* load on from the start
+vload_gate load_gate 0 1
+vload vout load_return 0
 rload load_return 0 {1.2 / iload}
 
-* period count for the measurement, read back as a node
+* period count and settling fraction for the measurement, read back as nodes
 vperiods period_count 0 {periods}
+vfraction settle_node 0 {settle_fraction}
 
 .tran 5n {t_stop} 0 {t_max}
 
@@ -40,6 +61,7 @@ vperiods period_count 0 {periods}
 set num_threads=1
 save v(vout) i(vil) v(xdut.gp) v(supply) i(vsupply) i(vload) v(period_count) v(load_gate)
 save v(avdd) v(clk) v(rst_n) v(xdut.req) v(xdut.hs) v(xdut.ls) v(xdut.xpulse.ct) $seq_clock $seq_state
+save v(settle_node)
 run
 rusage time
 
@@ -50,6 +72,7 @@ let hs = 1 - v(xdut.gp) / v(supply)
 let pin = -v(supply) * i(vsupply)
 let pout = v(vout) * i(vload)
 let periods = v(period_count)
+let settle = v(settle_node)
 let load = v(load_gate)
 
 * logic state, normalised to the logic supply
@@ -68,6 +91,6 @@ let trip = v(xdut.xpulse.ct) / (0.5 * avdd)
 
 set wr_singlescale
 set wr_vecnames
-wrdata steady.dat vout il hs pin pout periods load avdd clk gclk rst_n req hs_set ls_set trip $seq_state
+wrdata steady.dat vout il hs pin pout periods settle load avdd clk gclk rst_n req hs_set ls_set trip $seq_state
 .endc
 .end
