@@ -17,12 +17,13 @@
 .param periods = {iload < 5m ? 2 : (MC_MM_SWITCH > 0 ? 4 : 20)}
 .param period_guess = {max(30n / iload, 330n)}
 
-* The measurement takes the last `periods` periods and requires every two
-* consecutive ones to agree within settle_fraction. With the coil at the
-* load current the record settles within a few periods, which one expected
-* period and the margin of period_guess hold. At 1 mA every slow node has
-* settled long before the first period ends. Mismatch samples allow three
-* expected periods, because their four periods leave no margin.
+* The record has settled from the first period that the next one matches
+* within settle_fraction, and the measurement takes the last `periods`
+* periods, all of which must come later. With the coil at the load current
+* the record settles within a few periods, which one expected period and
+* the margin of period_guess hold. At 1 mA every slow node has settled long
+* before the first period ends. Mismatch samples allow three expected
+* periods, because their four periods leave no margin.
 .param settle_fraction = 0.02
 .param t_settle = {iload < 5m ? 3u : (MC_MM_SWITCH > 0 ? 3 : 1) * period_guess}
 .param t_stop = {t_settle + (periods + 1) * period_guess}

@@ -4,8 +4,8 @@
 # Usage: converter.tcl MODE FILE [PERIODS [FRACTION]]
 # (steady takes PERIODS and FRACTION from columns named periods and settle
 # when they are not given)
-#   steady    the last PERIODS whole switching periods, once every two
-#             consecutive ones agree within FRACTION
+#   steady    the last PERIODS whole switching periods, all of them after
+#             the first two consecutive ones that agree within FRACTION
 #   wake      wake-up from the EN edge to the end of the record
 #   wake_park wake-up steps, then parking from an EN fall before the trip
 #   noload    parking from RUN, the charged restart, and the input current
@@ -371,28 +371,34 @@ proc measure_steady {record periods fraction} {
     global nominal_vout
     set times [dict get $record time]
     set edges [rises $record hs]
-    if {[llength $edges] < $periods + 1} {
-        fail "only [llength $edges] pulses, [expr {$periods + 1}] needed for $periods periods"
+    set lengths {}
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {lappend lengths [expr {$b - $a}]}
+
+    # The record has settled from the first period that its successor
+    # matches within the fraction, and every measured period must come later.
+    # A later change of period is left to the spread.
+    set settled ""
+    foreach index [lsearch -all [lrange $lengths 1 end] *] {
+        set before [lindex $lengths $index]
+        if {abs([lindex $lengths $index+1] - $before) <= $fraction * $before} {
+            set settled $index
+            break
+        }
+    }
+    if {$settled eq ""} {
+        fail [format "no two consecutive periods of the %d agree within %.3g %%" [llength $lengths] [expr {$fraction * 100}]]
+    }
+    if {[llength $lengths] - $settled < $periods} {
+        fail "the record settles after period $settled and leaves [expr {[llength $lengths] - $settled}] periods, $periods needed"
     }
     set edges [lrange $edges end-$periods end]
     set start [lindex $edges 0]
     set stop [lindex $edges end]
 
     # period spread over the window
-    set lengths {}
-    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {lappend lengths [expr {$b - $a}]}
+    set lengths [lrange $lengths end-[expr {$periods - 1}] end]
     set mean_period [expr {($stop - $start) / $periods}]
     set spread [expr {[tcl::mathfunc::max {*}$lengths] - [tcl::mathfunc::min {*}$lengths]}]
-
-    # largest change from one period to the next, against the earlier one
-    set largest 0.0
-    foreach before [lrange $lengths 0 end-1] period [lrange $lengths 1 end] {
-        set largest [expr {max($largest, abs($period - $before) / $before)}]
-    }
-    if {$largest > $fraction} {
-        fail [format "the last %d periods are not steady: consecutive periods differ by up to %.3g %% (at most %.3g %%), spread %.3g %%" \
-            $periods [expr {$largest * 100}] [expr {$fraction * 100}] [expr {$spread / $mean_period * 100}]]
-    }
 
     lassign [window_stats $times [column $record vout] $start $stop] vout_mean vout_high vout_low
     lassign [window_stats $times [column $record pin] $start $stop] pin_mean
@@ -414,7 +420,7 @@ proc measure_steady {record periods fraction} {
     figure il_neg_ma [expr {$il_low < 0 ? -$il_low * 1e3 : 0.0}]
     figure efficiency_pct [expr {$pout_mean / $pin_mean * 100}]
     figure fsw_khz [expr {1e-3 / $mean_period}]
-    figure period_step_pct [expr {$largest * 100}]
+    figure settle_periods $settled
 }
 
 proc measure_wake {record} {

@@ -345,26 +345,34 @@ foreach {label fraction} {zero 0 one 1 garbled 0.0x2} {
 }
 check "steady with one period fails" {[fails [run steady [file join $work steady.dat] 1 0.02]]}
 
-# Settling: a start transient ahead of the last four periods is left out,
-# and the last four must change by less than 2 % from one to the next.
-# Periods of 1.015 and 1.025 us after 1 us sit on either side of it. A
-# rise is interpolated half a sample ahead of its row, and a sample is a
-# fiftieth of the period before it, so they measure 1.01485 and 1.02475 us.
+# Settling: the record settles at the first period that its successor
+# matches within the fraction, and the measured periods must all come
+# later. The first pulse starts high, so its period is not measured. A rise
+# is interpolated half a sample ahead of its row, and a sample is a
+# fiftieth of the period before it, so 1.025 us after 1.3 us measures
+# 1.02775 us, 2.68 % above the 1.00025 us after it, and 1.015 us measures
+# 1.01785 us, 1.74 % above the 1.00015 us after it.
 puts "steady settling"
-set path [write_record settling.dat $columns [steady_rows {1.6e-6 1.3e-6 1.1e-6 1e-6 1e-6 1e-6 1e-6 1e-6}]]
+set path [write_record settling.dat $columns [steady_rows {1e-6 1.6e-6 1.3e-6 1.1e-6 1e-6 1e-6 1e-6 1e-6 1e-6}]]
 set figures [run steady $path 4 0.02]
+check "steady after a start transient: settles after 3 periods" {[near $figures settle_periods 3 0]}
 check "steady after a start transient: spread 0 %" {[near $figures period_var_pct 0.0 0.01]}
 check "steady after a start transient: 1000 kHz" {[near $figures fsw_khz 1000.0 0.5]}
-set path [write_record step_low.dat $columns [steady_rows {1.6e-6 1e-6 1e-6 1e-6 1.015e-6 1.015e-6}]]
-set figures [run steady $path 4 0.02]
-check "steady with a 1.5 % step: exit 0" {[dict get $figures exit] == 0}
-check "steady with a 1.5 % step: step 1.485 %" {[near $figures period_step_pct 1.485 0.005]}
-check "steady with a 1.5 % step: spread 1.489 %" {[near $figures period_var_pct 1.489 0.005]}
-set path [write_record step_high.dat $columns [steady_rows {1e-6 1e-6 1e-6 1e-6 1.025e-6 1.025e-6}]]
-check "steady with a 2.5 % step fails" {[fails [run steady $path 4 0.02]]}
-check "steady with a 2.5 % step passes at 3 %" {[near [run steady $path 4 0.03] period_step_pct 2.475 0.005]}
+check "steady after a start transient: 5 periods pass" {[near [run steady $path 5 0.02] settle_periods 3 0]}
+check "steady with the transient inside the window fails" {[fails [run steady $path 6 0.02]]}
+set path [write_record step_low.dat $columns [steady_rows {1e-6 1.3e-6 1.015e-6 1e-6 1e-6 1e-6 1e-6}]]
+check "steady with a 1.74 % step: settles after 1 period at 2 %" {[near [run steady $path 5 0.02] settle_periods 1 0]}
+check "steady with a 1.74 % step in 5 periods fails at 1.5 %" {[fails [run steady $path 5 0.015]]}
+set path [write_record step_high.dat $columns [steady_rows {1e-6 1.3e-6 1.025e-6 1e-6 1e-6 1e-6 1e-6}]]
+check "steady with a 2.68 % step: settles after 2 periods at 2 %" {[near [run steady $path 4 0.02] settle_periods 2 0]}
+check "steady with a 2.68 % step in 5 periods fails at 2 %" {[fails [run steady $path 5 0.02]]}
+set figures [run steady $path 5 0.03]
+check "steady with a 2.68 % step: settles after 1 period at 3 %" {[near $figures settle_periods 1 0]}
+check "steady with a 2.68 % step in 5 periods: spread 2.76 %" {[near $figures period_var_pct 2.760 0.002]}
 set path [write_record alternating.dat $columns [steady_rows {1e-6 1.1e-6 1e-6 1.1e-6 1e-6 1.1e-6}]]
 check "steady with alternating periods fails" {[fails [run steady $path 4 0.02]]}
+set path [write_record late_step.dat $columns [steady_rows {1e-6 1e-6 1e-6 1.1e-6 1e-6 1e-6}]]
+check "steady with a late odd period: spread 9.76 %" {[near [run steady $path 4 0.02] period_var_pct 9.756 0.15]}
 
 # wake: Vout from EN overshoots to 1.25 V and is inside 2 % of 1.2 V 8 us after it
 puts "wake"
