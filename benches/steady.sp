@@ -19,13 +19,11 @@
 
 * The record has settled from the first period that the next one matches
 * within settle_fraction, and the measurement takes the last `periods`
-* periods, all of which must come later. With the coil at the load current
-* the record settles within a few periods, which one expected period and
-* the margin of period_guess hold. At 1 mA every slow node has settled long
-* before the first period ends. Mismatch samples allow three expected
-* periods, because their four periods leave no margin.
+* periods, all of which must come later. 3 us is allowed for settling: at
+* ff_hot and 50 mA the pulses, which start from the load current in the
+* coil, take about six periods to grow to their DCM length.
 .param settle_fraction = 0.02
-.param t_settle = {iload < 5m ? 3u : (MC_MM_SWITCH > 0 ? 3 : 1) * period_guess}
+.param t_settle = 3u
 .param t_stop = {t_settle + (periods + 1) * period_guess}
 
 * The converter idles between pulses at light load, so a longer step

@@ -76,9 +76,12 @@ Rows of the project's own, from the same run:
 | valley_run, valley_soft | 150 to 250, 110 to 180 mA | 162 to 184, 138 to 157 mA | met |
 
 One request gave one pulse in the tt `steady` records read at 100 mA (37 of 38 requests, the
-last one cut by the end of the record); at 10 mA the high-side pulses of the same kind of record
-alternated between about 375 and 396 ns before settling to 380 ns, which sets the period spread
-(doc/failures/converter-time-step-accuracy.md).
+last one cut by the end of the record). Later `signoff sim` runs of the settled `steady` deck
+(schematic, after the substrate and clamps were added to the board) gave a period spread of
+0.88% at tt 10 mA and 0.62% at tt 100 mA. At ss_cold 10 mA the HS latch of the pulse generator
+jumped twice inside one time step, each time ending a pulse about 8 ns early with no low side,
+which alone gave 9.89% (doc/failures/converter-time-step-accuracy.md). The other corners and
+loads of that deck are listed in `signoff/pending` with the runs that gave them.
 
 ## Sequencer
 
@@ -142,6 +145,14 @@ RUN and CLK held low; `noload` and `shutdown` start in RUN with the clock runnin
 | shutdown | 1 | 12 minutes |
 | step | 3 | 19 to 25 minutes |
 | wake_park | 1 | about 12 minutes |
+
+`steady` starts with the coil at the load current and Vout 5 mV from 1.2 V (under it from
+10 mA up, so REQ is high from the first time step, and over it at 1 mA), and allows 3 us of
+settling as before. The record has settled from the first period that the next one matches
+within 2%, and the measurement takes the last 20 periods (4 for mismatch samples, 2 at 1 mA),
+all of which must come later, or fails the record. The records are as long as before, and the
+settled deck's runs took 98 s at tt 1 mA and 12 to 17 minutes at 10 and 100 mA
+(doc/failures/converter-time-step-accuracy.md).
 
 That run allowed `wake` 75 minutes and took over two hours on 8 cores, about 16 CPU hours in
 all, against the 90 minutes that CI allows and the specification's aim of 30, which stays unmet.
