@@ -371,6 +371,9 @@ proc measure_steady {record periods fraction} {
     global nominal_vout
     set times [dict get $record time]
     set edges [rises $record hs]
+    if {[llength $edges] < $periods + 1} {
+        fail "only [llength $edges] pulses, [expr {$periods + 1}] needed for $periods periods"
+    }
     set lengths {}
     foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {lappend lengths [expr {$b - $a}]}
 
@@ -378,7 +381,7 @@ proc measure_steady {record periods fraction} {
     # matches within the fraction, and every measured period must come later.
     # A later change of period is left to the spread.
     set settled ""
-    foreach index [lsearch -all [lrange $lengths 1 end] *] {
+    for {set index 0} {$index < [llength $lengths] - 1} {incr index} {
         set before [lindex $lengths $index]
         if {abs([lindex $lengths $index+1] - $before) <= $fraction * $before} {
             set settled $index
