@@ -151,7 +151,7 @@ RUN and CLK held low; `noload` and `shutdown` start in RUN with the clock runnin
 settling as before. The record has settled from the first period that the next one matches
 within 2%, and the measurement takes the last 20 periods (4 for mismatch samples, 2 at 1 mA),
 all of which must come later, or fails the record. The records are as long as before, and the
-settled deck's runs took 98 s at tt 1 mA and 12 to 17 minutes at 10 and 100 mA
+settled deck's runs took 98 s at tt 1 mA and 12 to 17 minutes at 10 mA
 (doc/failures/converter-time-step-accuracy.md).
 
 That run allowed `wake` 75 minutes and took over two hours on 8 cores, about 16 CPU hours in

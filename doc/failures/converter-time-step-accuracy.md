@@ -30,6 +30,8 @@ instead of 3 us, which leaves the trajectory unchanged and only ends it earlier.
 | p_ss_cold_100m | settled, 7.26 us | ss_cold, 100 mA | 2.03 | 1.39 | 993 s | 39,167 |
 | p_ff_hot_100m | settled, 7.26 us | ff_hot, 100 mA | 2.87 | 1.10 | 824 s | 34,311 |
 | p_ff_hot_50m | settled, 13.2 us | ff_hot, 50 mA | no value | | 760 s | 38,692 |
+| q_ff_hot_50m | settled | ff_hot, 50 mA | 1.01 | 2.74 | 972 s | 45,156 |
+| q_tt_50m | settled | tt, 50 mA | 1.07 | 1.48 | 1,019 s | 48,948 |
 
 At ff_hot and 50 mA the pulses, which start with 50 mA already in the coil, grew from 232 to
 341 ns over the first six periods, so a 13.2 us record left only 18 settled periods. The
@@ -66,5 +68,7 @@ resume, 1.5 and 1.3 times as much. A whole record at trtol=1 was not run.
 ## Status
 
 periodic_switching stays open at ss_cold 10 and 50 mA, and `hs_ends_unarmed` (limit 0) is open
-there with it. The 50 mA records at tt and ff_hot and every mismatch sample were not run with the
-settled deck when this was written.
+there with it. Every other nominal record at 10, 50 and 100 mA kept its spread under 2.9% with
+state_changes, ls_unarmed and hs_ends_unarmed at 0. The 1 mA records at ss_cold and ff_hot, the
+100 mA records at the committed 9.93 us and every mismatch sample were not run with the settled
+deck.
