@@ -136,15 +136,7 @@ RUN and CLK held low; `noload` and `shutdown` start in RUN with the clock runnin
 `wake_park` run the clock from before EN. Each converter deck logs its analysis CPU, and
 `.ci/run` prints each bench's runs, stopped runs, longest run, CPU and wall minutes and their sum.
 
-| Bench | Runs | CPU of one run (clean-clone `.ci/run` of commit 1b8723b) |
-|---|---|---|
-| steady, nominal | 12 | 2 (1 mA) to 25 minutes (50 mA) |
-| steady, mismatch samples | 27 | 3 to 12 minutes |
-| wake | 6 | 55 to 63 minutes at 10 mA, over 70 at 100 mA |
-| noload | 1 | 39 minutes |
-| shutdown | 1 | 12 minutes |
-| step | 3 | 19 to 25 minutes |
-| wake_park | 1 | about 12 minutes |
+RUN_TIME_TABLE
 
 `steady` starts with the coil at the load current and Vout 5 mV from 1.2 V (under it from
 10 mA up, so REQ is high from the first time step, and over it at 1 mA), and allows 3 us of
@@ -154,12 +146,14 @@ all of which must come later, or fails the record. The records are as long as be
 settled deck's runs took 98 s at tt 1 mA and 12 to 17 minutes at 10 mA
 (doc/failures/converter-time-step-accuracy.md).
 
-That run allowed `wake` 75 minutes and took over two hours on 8 cores, about 16 CPU hours in
-all, against the 90 minutes that CI allows and the specification's aim of 30, which stays unmet.
-The committed `wake` bench therefore stops at 10 minutes. Even with the clock gate closed, a
-clocked microsecond of the converter costs about 100 s of CPU, because every clock edge is a
-breakpoint (doc/failures/sequencer-wake-cpu.md). A machine with 2 cores could not finish this CI
-in 120 minutes.
+A `wake` run costs about 45 minutes of CPU at 10 mA run alone (tt, 2,678 s) and 67 to 70
+minutes beside seven other runs, and the 100 mA runs cost more. Three recorded attempts (the
+sequencer rewritten with a gated clock, three clock sources, and the ground bond wire ring
+removed from the board model) did not bring it inside the CI time, because most of a wake
+record's points lie in the pulses of the soft ramp and in the flip-flops' own transitions at
+each clock edge (doc/failures/sequencer-wake-cpu.md). CI therefore stops the `wake` runs at 10
+minutes and their rows stay open, and `make wake-records` runs the six decks to their end into
+doc/wake_records.md. The specification's aim of 30 minutes for the whole CI is not met.
 
 ## Pinout
 
@@ -196,6 +190,13 @@ by its preset as kit transistors in ngspice, measurement scripts on records with
 
 ```
 make test
+```
+
+Run the six `wake` records to their end (about eight CPU hours, six at a time) and rewrite
+doc/wake_records.md:
+
+```
+make wake-records
 ```
 
 The whole sign-off is `make signoff`, which runs `signoff run signoff/ourpulsebuck.toml`. Its last
