@@ -125,7 +125,7 @@ wake-records: all
 	git describe --always --dirty --abbrev=7 > $(WAKE_OUT)/commit
 	sed '/^name = "wake"$$/,/^minutes/ s/^minutes = .*/minutes = 150/' $(CONFIG) > $(WAKE_OUT)/ourpulsebuck.toml
 	-signoff sim $(WAKE_OUT)/ourpulsebuck.toml wake -j $(WAKE_JOBS) --out $(WAKE_OUT)/runs
-	tclsh benches/measure/wake_table.tcl $(WAKE_OUT)/runs/spec/values.csv $(WAKE_OUT)/runs/spec \
+	tclsh benches/measure/wake_table.tcl $(WAKE_OUT)/runs/spec \
 	  $(WAKE_OUT)/commit doc/wake_records.md
 
 # sense pair offset on 100 mismatch copies a corner, through the kit header
