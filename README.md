@@ -75,13 +75,11 @@ Rows of the project's own, from the same run:
 | dead_time_rise, dead_time_fall | 1 to 5 ns | 1.49 to 3.62 ns | met |
 | valley_run, valley_soft | 150 to 250, 110 to 180 mA | 162 to 184, 138 to 157 mA | met |
 
-One request gave one pulse in the tt `steady` records read at 100 mA (37 of 38 requests, the
-last one cut by the end of the record). Later `signoff sim` runs of the settled `steady` deck
-(schematic, after the substrate and clamps were added to the board) gave a period spread of
-0.88% at tt 10 mA and 0.62% at tt 100 mA. At ss_cold 10 mA the HS latch of the pulse generator
-jumped twice inside one time step, each time ending a pulse about 8 ns early with no low side,
-which alone gave 9.89% (doc/failures/converter-time-step-accuracy.md). The other corners and
-loads of that deck are listed in `signoff/pending` with the runs that gave them.
+One request gave exactly one high-side pulse in the tt `steady` records read at 10 mA (24 of 24
+requests, pulses of 398.8 to 402.2 ns) and at 100 mA (36 of 36, 184 to 394 ns), from
+`signoff sim` of commits d5e9efd and 3b4c4e9 on the schematic. At ss_cold the HS latch of
+pulse_gen jumped inside one time step twice in each of the 10 and 50 mA records, ending a pulse
+8 ns early with no low side (doc/failures/pulse_gen-hs-latch-flip.md).
 
 ## Sequencer
 
