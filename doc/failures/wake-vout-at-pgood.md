@@ -17,6 +17,9 @@ sized for.
 
 ## Status
 
-Open, one attempt (the run above). A PGOOD count sized on this record would be about 160 cycles
-(10 us); the step table keeps 64 until the settling is understood at every corner and load, and
-wake_vout_pgood stays in `signoff/pending`.
+Open. In the six runs of `make wake-records` (commit 3b4c4e9, schematic, doc/wake_records.md)
+Vout was 3.18 to 6.33% below 1.2 V when PGOOD rose at 10 mA and 3.64 to 4.95% at 100 mA, so
+wake_vout_pgood stays in `signoff/pending`. The step table keeps 64 cycles. The next step is a
+shorter settling constant rather than a longer count: four units a string in place of six
+(Thevenin 50 kohm, 6 uA at 1.2 V) would bring Rth * Cc / k from about 4 to 2.7 us and move the
+first trip closer to 1.2 V, and needs the divider bench and the wake records rerun.
