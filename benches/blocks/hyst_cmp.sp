@@ -80,7 +80,10 @@ echo "req_off_v = $&req_off_v"
 
 * delay at about 5 mV overdrive, both edges, in a second run with a 0.1 ns
 * step ceiling, because the 1 ns steps of the long run quantise the delay
-alter @vfb[pwl] = [ 0 1.16 10u 1.16 10.001u 1.186 10.2u 1.186 10.201u 1.177 ]
+* The steps sit 2.15 mV lower than for a 1.2 V centre, because the divider's
+* trim segment moves MID's rest level 2.1 mV up and a fast FB step reaches
+* MID almost whole through Cr and Cc.
+alter @vfb[pwl] = [ 0 1.16 10u 1.16 10.001u 1.18385 10.2u 1.18385 10.201u 1.17485 ]
 tran 0.1n 10.8u 0 0.1n
 meas tran ref_fast find v(ref) at=9.9u
 meas tran vdd_fast find v(avdd) at=1u
