@@ -27,53 +27,52 @@ and reports power good.
 
 Every figure below is from the schematic (no layout is drawn yet) with the kit cells extracted
 from their layouts, simulated in ngspice 45 with `klu chgtol=1e-16 method=gear trtol=3`, and
-comes from one run: `.ci/run` of commit 1b8723b in a clean clone on this machine. "open" means
-that the row is listed in `signoff/pending` with its reason.
+comes from one run, `.ci/run` of commit 02631ec in a clean clone on this machine, except the
+wake figures, which come from `make wake-records` on commit 3b4c4e9 (doc/wake_records.md).
+"open" means that the row is listed in `signoff/pending` with its reason. In that run the
+ss_cold 1 and 10 mA `steady` records and two mismatch samples at 1 mA did not keep their logic
+state: every latch changed in one accepted time step and the converter parked or ran away
+(doc/failures/steady-ss-cold-10ma-state-jump.md), so those runs give no trusted figure.
 
 | Row | Figure | Limit | Worst (corner, load) | Status |
 |---|---|---|---|---|
-| function_typical | steady.vout_error_pct, 10 and 50 mA, tt | 3 % | 1.49 % (tt, 10 mA) | met |
-| function_corners | steady.vout_error_pct, 10 and 50 mA | 3 % | 2.78 % (ff_hot, 50 mA) | met |
-| vout_accuracy | steady.vout_error_pct, 1, 50, 100 mA, 3 mismatch samples | 3 % | 3.86 % (ff_hot, 50 mA, sample 1) | open |
-| ripple_100ma | steady.ripple_mv, 100 mA | 15 mVpp | 7.9 mVpp (ff_hot) | met |
-| periodic_switching | steady.period_var_pct, 10, 50, 100 mA | 10 % | 28.9 % (tt, 10 mA) | open |
-| negative_current | steady.il_neg_ma, 1 mA | 10 mA | 1.70 mA (ss_cold) | met |
-| efficiency_50ma | steady.efficiency_pct, 50 mA | at least 80 % | 93.1 % (ff_hot) | met |
-| efficiency_50ma_stretch | steady.efficiency_pct, 50 mA, tt | 90 % (stretch) | 94.1 % | met |
-| shutdown_current | shutdown.iin_ua, ff_hot | 5 uA | 0.65 uA | met |
-| noload_current | noload.iin_ua, tt | 150 uA | 50.5 uA | met |
-| wake_peak_current | wake.il_peak_ma, 10 and 100 mA | 400 mA | 289 mA (ff_hot, 10 mA) in the 75-minute runs; no value in CI | open |
-| wake_time | wake.wake_time_us, 10 mA | 25 us | 21.9 us (ss_cold) in the 75-minute runs; no value in CI | open |
-| wake_overshoot | wake.vout_peak_v, 10 mA | 1.26 V | 1.229 V (ff_hot) in the 75-minute runs; no value in CI | open |
-| load_step_undershoot | step.undershoot_mv | 40 mV (stretch) | 46.1 mV (ss_cold) | missed, a stretch row gates nothing |
-| loop_stability | step.recovery_us | 10 us | 2.34 us (ff_hot) | met |
+| function_typical | steady.vout_error_pct, 10 and 50 mA, tt | 3 % | 1.21 % (tt, 10 mA) | met |
+| function_corners | steady.vout_error_pct, 10 and 50 mA | 3 % | 1.35 % (ff_hot, 10 mA); no value at ss_cold 10 mA and ff_hot 50 mA | open |
+| vout_accuracy | steady.vout_error_pct, 1, 50, 100 mA, 3 mismatch samples | 3 % | 10.1 % in a sample that lost its state; 2.97 % (ff_hot, 50 mA, sample 2) otherwise | open |
+| ripple_100ma | steady.ripple_mv, 100 mA | 15 mVpp | 3.39 mVpp (ff_hot) | met |
+| periodic_switching | steady.period_var_pct, 10, 50, 100 mA | 10 % | 6.67 % (ss_cold, 50 mA); two runs without a value | open |
+| negative_current | steady.il_neg_ma, 1 mA | 10 mA | 2.16 mA (tt); no value at ss_cold | open |
+| efficiency_50ma | steady.efficiency_pct, 50 mA | at least 80 % | 94.74 % (ss_cold); no value at ff_hot | open |
+| efficiency_50ma_stretch | steady.efficiency_pct, 50 mA, tt | 90 % (stretch) | 94.87 % | met |
+| shutdown_current | shutdown.iin_ua, ff_hot | 5 uA | 0.645 uA | met |
+| noload_current | noload.iin_ua, tt | 150 uA | 50.1 uA | met |
+| wake_peak_current | wake.il_peak_ma, 10 and 100 mA | 400 mA | 288.8 mA (ff_hot) in the wake records; no value in CI | open |
+| wake_time | wake.wake_time_us, 10 mA | 25 us | 20.37 us (ss_cold) in the wake records; no value in CI | open |
+| wake_overshoot | wake.vout_peak_v, 10 mA | 1.26 V | 1.224 V (ff_hot) in the wake records; no value in CI | open |
+| load_step_undershoot | step.undershoot_mv | 40 mV (stretch) | 36.7 mV (ss_cold) | met |
+| loop_stability | step.recovery_us | 10 us | 2.16 us (ff_hot) | met |
 | bias_startup | bias.start_us | 2 us | 0.071 us (ss_cold) | met |
 | model_agreement | model.fsw_error_pct | 15 % | no model yet | open |
 | logic_bench | logic.failures | 0 | no bench yet | open |
 | flow_slack_slow, flow_slack_fast, flow_violations | flow | 0 ns, 0 | no flow script yet | open |
 
-The wake figures come from the same clean-clone run, in which the `wake` bench was allowed 75
-minutes: the three 10 mA runs finished in 55 to 63 minutes of CPU, and the 100 mA runs had not
-finished after 70. The committed bench stops them at 10 minutes, so the wake rows stay open (see
-Simulation time). In those 10 mA runs every sequencer step was exact, no flip-flop changed
-without a clock edge, and no low side began without a charge trip.
-
 Rows of the project's own, from the same run:
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| state_changes and ls_unarmed of steady (39 runs), noload, shutdown, step (3 corners), wake_park | 0 | 0 | met |
+| state_changes, ls_unarmed and hs_ends_unarmed of steady | 0 | no value at ss_cold 1 and 10 mA and ff_hot 50 mA; 5 and 1 in mismatch samples | open |
+| state_changes and ls_unarmed of noload, shutdown, step (3 corners), wake_park | 0 | 0 | met |
 | step lengths against the RTL, noload, shutdown and wake_park | 0 cycles | 0 | met |
-| wake_vout_pgood (Vout when PGOOD rises) | 3 % | 5.87 % (ss_cold, 10 mA, 75-minute run) | open |
+| wake_vout_pgood (Vout when PGOOD rises) | 3 % | 6.33 % (ss_cold, 10 mA, wake records) | open |
 | bias_start_sequencer | 0.25 us | 0.071 us (ss_cold) | met |
-| comparator_delay, comparator_delay_margin | 10, 8 ns | 6.90 ns (ss_cold) | met |
-| zero_cross_delay, zero_cross_delay_margin | 20, 16 ns | 19.82 ns (ss_cold) | met, open |
+| comparator_delay, comparator_delay_margin | 10, 8 ns | 7.01 ns (ss_cold, `signoff sim` after the bench's steps were centred on the trimmed divider; 12.29 ns in the CI run before) | met |
+| zero_cross_delay, zero_cross_delay_margin | 20, 16 ns | 19.89 ns (ss_cold) | met, open |
 | zcd_settling_zc, zcd_settling_vl | 0 | 0 | met |
-| zcd_device_voltage | 1.98 V | 2.73 V (ff_hot, damper) | open |
-| pulse_charge, pulse_charge_mismatch | 17 to 23 nC | 20.4 to 21.2 nC nominal | met |
-| pulse_gen_cases | 0 | 11 (ss_cold) | open |
+| zcd_device_voltage | 1.98 V | 2.12 V (ff_hot) | open |
+| pulse_charge, pulse_charge_mismatch | 17 to 23 nC | 20.09 to 21.76 nC | met |
+| pulse_gen_cases | 0 | 0 | met |
 | dead_time_rise, dead_time_fall | 1 to 5 ns | 1.49 to 3.62 ns | met |
-| valley_run, valley_soft | 150 to 250, 110 to 180 mA | 162 to 184, 138 to 157 mA | met |
+| valley_run, valley_soft | 150 to 250, 110 to 180 mA | 176.9 to 192.6, 151.6 to 165.2 mA | met |
 
 One request gave exactly one high-side pulse in the tt `steady` records read at 10 mA (24 of 24
 requests, pulses of 398.8 to 402.2 ns) and at 100 mA (36 of 36, 184 to 394 ns), from
@@ -134,7 +133,18 @@ RUN and CLK held low; `noload` and `shutdown` start in RUN with the clock runnin
 `wake_park` run the clock from before EN. Each converter deck logs its analysis CPU, and
 `.ci/run` prints each bench's runs, stopped runs, longest run, CPU and wall minutes and their sum.
 
-RUN_TIME_TABLE
+| Bench | Runs | CPU of one run (clean-clone `.ci/run` of commit 02631ec) |
+|---|---|---|
+| steady, nominal | 12 | 1.4 (1 mA) to 22 minutes |
+| steady, mismatch samples | 27 | 2 to 10 minutes |
+| wake | 6 | stopped at 10 minutes (67 to 108 minutes to the end in the wake records) |
+| noload | 1 | 19 minutes |
+| shutdown | 1 | 8 minutes |
+| step | 3 | up to 17 minutes |
+| wake_park | 1 | 9 minutes |
+| pulse_gen | 12 | up to 7 minutes |
+
+The whole run took 496 CPU minutes and 70 minutes on 8 cores, against CI's 90.
 
 `steady` starts with the coil at the load current and Vout 5 mV from 1.2 V (under it from
 10 mA up, so REQ is high from the first time step, and over it at 1 mA), and allows 3 us of
