@@ -135,8 +135,7 @@ RUN and CLK held low; `noload` and `shutdown` start in RUN with the clock runnin
 
 | Bench | Runs | CPU of one run (clean-clone `.ci/run` of commit 02631ec) |
 |---|---|---|
-| steady, nominal | 12 | 1.4 (1 mA) to 22 minutes |
-| steady, mismatch samples | 27 | 2 to 10 minutes |
+| steady, nominal and mismatch samples | 39 | 1.4 (ss_cold, 1 mA) to 22 minutes, 321 in all |
 | wake | 6 | stopped at 10 minutes (67 to 108 minutes to the end in the wake records) |
 | noload | 1 | 19 minutes |
 | shutdown | 1 | 8 minutes |
