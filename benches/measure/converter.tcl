@@ -494,10 +494,13 @@ proc measure_step {record} {
     figure recovery_us [expr {($recovered - $step) * 1e6}]
 }
 
+# Count state changes before anything that can fail, so a record that lost
+# its state prints the count that explains it.
 lassign $argv mode path periods fraction
 switch -- $mode {
     steady {
         set record [read_record $path {vout il pin pout} [concat $state_columns hs load]]
+        measure_state $record
         if {$periods eq "" && [dict exists $record first periods]} {
             set periods [expr {int([dict get $record first periods])}]
         }
@@ -508,23 +511,26 @@ switch -- $mode {
         if {![string is double -strict $fraction] || !($fraction > 0 && $fraction < 1)} {
             fail "steady needs a settling fraction between 0 and 1"
         }
-        measure_steady $record $periods $fraction
         measure_high_side_ends $record
+        measure_steady $record $periods $fraction
     }
     wake {
         set record [read_record $path {vout il} [concat $state_columns $sequence_columns hs]]
+        measure_state $record
         measure_wake $record
         measure_wake_steps $record -Inf 1
         measure_ends $record
     }
     wake_park {
         set record [read_record $path {} [concat $state_columns $sequence_columns]]
+        measure_state $record
         set driving [measure_wake_steps $record -Inf 0]
         measure_park_steps $record $driving
         measure_ends $record
     }
     noload {
         set record [read_record $path iin [concat $state_columns $sequence_columns hs]]
+        measure_state $record
         set parked [measure_park_steps $record -Inf]
         set good [measure_wake_steps $record $parked 1]
         measure_noload $record $good
@@ -532,13 +538,14 @@ switch -- $mode {
     }
     step {
         set record [read_record $path vout [concat $state_columns hs step]]
+        measure_state $record
         measure_step $record
     }
     shutdown {
         set record [read_record $path {} [concat $state_columns $sequence_columns]]
+        measure_state $record
         measure_park_steps $record -Inf
         measure_ends $record
     }
     default {fail "usage: converter.tcl steady|wake|wake_park|noload|step|shutdown FILE \[PERIODS\]"}
 }
-measure_state $record

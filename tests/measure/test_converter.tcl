@@ -297,6 +297,12 @@ check "steady with one unclocked change: 1" {[near [run steady $path 4 0.02] sta
 set path [write_record glitch.dat $columns [steady_rows $five {strays {1.31e-6 1.35e-6}}]]
 check "steady with a glitch: 2" {[near [run steady $path 4 0.02] state_changes 2 0]}
 
+# a record that loses its state and stops short still prints its count
+set path [write_record stray_short.dat $columns [steady_rows {1e-6 1e-6 1e-6} {strays {2.31e-6}}]]
+set result [run steady $path 4 0.02]
+check "steady too short for its periods fails" {[fails $result]}
+check "steady too short still prints state_changes = 1" {[regexp -line {^state_changes = 1$} [dict get $result text]]}
+
 # LS sets without a trip during the HS pulse before them
 foreach {label cycles expected} {
     "no trip in the second cycle" {normal notrip normal normal normal} 1
