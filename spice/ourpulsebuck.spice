@@ -3,7 +3,19 @@
 .subckt ourpulsebuck VIN PGND AVDD AVSS SW FB VREF CLK EN RST_N PGOOD
 
 * sequencing and bias
-xsequencer CLK RST_N EN REQ BIAS_EN CMP_EN DRV_EN SOFT PGOOD AVDD AVSS sequencer
+xsequencer CLK RST_N EN REQ BIAS_EN CMP_EN DRV_EN SOFT PGOOD SEQ_VDD SEQ_VSS sequencer
+
+* sequencer supply filter
+* The sequencer's rails reach AVDD and AVSS through about 500 ohm each, with
+* 10 pF of MIM across them (5 ns), so the edges of the control core and the
+* power stage stay off its flip-flops. Its clock load takes about 0.3 pC an
+* edge, some 30 mV of droop. With the rails shared, light-load steady runs
+* lost the sequencer state inside one time step
+* (doc/failures/steady-ss-cold-10ma-state-jump.md).
+xseq_vdd AVDD SEQ_VDD AVSS sky130_fd_pr__res_high_po W=1.41 L=1.0 mult=1 m=1
+xseq_vss SEQ_VSS AVSS AVSS sky130_fd_pr__res_high_po W=1.41 L=1.0 mult=1 m=1
+xseq_decouple SEQ_VDD SEQ_VSS sky130_fd_pr__cap_mim_m3_1 W=70 L=70 MF=1 m=1
+
 xbias AVDD AVSS BIAS_EN IB_CMP IB_ZCD IB_PG bias
 
 * feedback and hysteretic comparator
