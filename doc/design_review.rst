@@ -239,9 +239,11 @@ run that shows the fix. No limit was eased for any of them.
      - reliability and upset
      - Replicas conduct only while LS is on, from just after GN rises, and their gates stop near
        0.94 AVDD. The two units that touch SW park their gates near 0.6 V. The damper reaches SW
-       through a 310 ohm resistor and a cascode. The row is met at tt and ss_cold; at ff_hot
-       edges on EN_B, LS and the ready logic still push nodes a few tens of millivolts past the
-       rails, so it is open there.
+       through a 310 ohm resistor and a cascode, and its switch gate through 37 kohm. EN_B moves
+       in about 10 ns, RGE is pulled down by LS itself, and SV and SZ are held at AVSS from the
+       end of LS. The row is met at tt and ss_cold; at ff_hot the ready switches on the second
+       stage and the edges of the kit gates still push nodes up to 88 mV past the rails, so it is
+       open there.
      - ``zcd`` device_v_max (zcd_device_voltage, at most 1.98 V)
    * - M7
      - The kit's cell netlists carry no junction areas and the logic nets no wire load.

@@ -54,8 +54,8 @@ C {devices/lab_pin.sym} 820 0 0 0 {name=lMSB lab=AVDD}
 T {switch, about 150 ohm with FB at 1.2 V} 850 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1200 0 0 0 {name=Mip
 L=0.15
-W=4
-nf=1
+W=40
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -67,13 +67,13 @@ model=pfet_01v8_hvt
 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -30 0 0 {name=lMipT lab=AVDD}
 C {devices/lab_pin.sym} 1180 0 0 0 {name=lMipG lab=IDLE}
-C {devices/lab_pin.sym} 1220 30 0 0 {name=lMipB2 lab=IDLE_B}
+C {devices/lab_pin.sym} 1220 30 0 0 {name=lMipB2 lab=IDLE_BF}
 C {devices/lab_pin.sym} 1220 0 0 0 {name=lMipB lab=AVDD}
-T {holds IDLE_B against the kick of MS; high Vt leaks little while parked} 1250 -10 0 0 0.2 0.2 {}
+T {wide, so the kick current that RG returns moves IDLE_BF by well under 1 mV; high Vt leaks little while parked} 1250 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 0 0 0 {name=Min
 L=0.15
-W=2
-nf=1
+W=10
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -83,8 +83,13 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -30 0 0 {name=lMinT lab=IDLE_B}
+C {devices/lab_pin.sym} 1620 -30 0 0 {name=lMinT lab=IDLE_BF}
 C {devices/lab_pin.sym} 1580 0 0 0 {name=lMinG lab=IDLE}
 C {devices/lab_pin.sym} 1620 30 0 0 {name=lMinB2 lab=AVSS}
 C {devices/lab_pin.sym} 1620 0 0 0 {name=lMinB lab=AVSS}
-T {holds IDLE_B low against the kick of MS} 1650 -10 0 0 0.2 0.2 {}
+T {keeps IDLE_BF low through the same kick} 1650 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2000 0 0 0 {name=RG W=0.35 L=40 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 2000 -30 0 0 {name=lRGP lab=IDLE_BF}
+C {devices/lab_pin.sym} 2000 30 0 0 {name=lRGM lab=IDLE_B}
+C {devices/lab_pin.sym} 1980 0 0 0 {name=lRGB lab=AVSS}
+T {about 37 kohm: IDLE_B takes the charge that SW couples through MS and returns it slowly, so the drains of Mip and Min stay on their rails. Gate time constant about 4 ns.} 2030 -10 0 0 0.2 0.2 {}

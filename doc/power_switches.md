@@ -59,8 +59,11 @@ The same bench also measures the chosen arrays themselves (cells `power_pmos`, `
 The damper is a 310 ohm res_high_po resistor (RS, W 2.85 um, L 1.5 um) from SW to node DS, then
 two pfet_01v8 in series from DS to FB, each W 70 um (nf 7) L 0.15 with bulk on AVDD. MPC, next
 to DS, has its gate on AVSS. MS, next to FB, is the switch, with its gate on IDLE inverted by its
-own inverter (pfet_01v8_hvt 4 um, off while parked, and nfet 2 um). The inverter is sized to hold
-IDLE_B against the kick of the 70 um switch gate when SW moves.
+own inverter (pfet_01v8_hvt 40 um, off while parked, and nfet 10 um) through a 37 kohm
+res_high_po resistor (RG). When SW moves, the 70 um switch couples about 30 fC into its gate
+IDLE_B. RG lets IDLE_B take that charge and return it slowly, so the inverter output IDLE_BF,
+which faces the inverter's gates, stays within a millivolt of its rail. The gate time constant is
+about 4 ns.
 
 While the switch conducts, RS takes about half of every SW excursion, so DS stays within about
 0.6 V of FB even when SW rings to VIN + 0.5 V or sits on the body diode at -0.85 V. While it is
