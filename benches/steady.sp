@@ -19,11 +19,13 @@
 
 * The record has settled from the first period that the next one matches
 * within settle_fraction, and the measurement takes the last `periods`
-* periods, all of which must come later. 3 us is allowed for settling: at
-* ff_hot and 50 mA the pulses, which start from the load current in the
-* coil, take about six periods to grow to their DCM length.
+* periods, all of which must come later. At ff_hot and 50 mA the pulses,
+* which start from the load current in the coil, take about six periods to
+* grow to their DCM length, so seven periods are allowed there. At 1 mA a
+* mismatch sample whose trip lies 3% below 1.2 V waits about 40 us for its
+* first pulse, because the output falls only 1 mV a microsecond.
 .param settle_fraction = 0.02
-.param t_settle = 3u
+.param t_settle = {iload < 5m ? 50u : (iload < 20m ? 3u : max(3u, 7 * period_guess))}
 .param t_stop = {t_settle + (periods + 1) * period_guess}
 
 * The converter idles between pulses at light load, so a longer step
