@@ -83,7 +83,10 @@ pulse_gen jumped inside one time step twice in each of the 10 and 50 mA records,
 ## Sequencer
 
 The sequencer is 15 sky130_fd_sc_hd__dfrtp_1 flip-flops behind one clock gate, 836 transistors
-in 37 kit cells. RST_N clears every flip-flop, and EN and REQ each pass two flip-flops.
+in 37 kit cells. RST_N clears every flip-flop, and EN and REQ each pass two flip-flops. Its rails
+reach AVDD and AVSS through about 500 ohm each, with 10 pF of MIM across them, so the edges of
+the control core and the power stage stay off its flip-flops (about 30 mV of droop at a clock
+edge).
 
 | Step | Clock cycles |
 |---|---|

@@ -18,4 +18,7 @@ doc/failures/pulse_gen-hs-latch-flip.md, has not been read.
 ## Status
 
 Open. The run counts as one that did not keep its state, so its other figures are not used, and
-wake_state_changes, wake_trip_soft_cycles and wake_trip_pgood_cycles stay on the open list.
+wake_state_changes, wake_trip_soft_cycles and wake_trip_pgood_cycles stay on the open list. The
+sequencer's rails have since been filtered (note "Steady records: the sequencer jumps in one time
+step"), which removed such changes from 72 light-load steady runs; the wake records have not been
+rerun with the filter.
