@@ -37,3 +37,12 @@ Reruns of the same deck that were stopped at 31.5 us and resumed, with trtol=1 o
 change, both gave a normal pulse there (converter-time-step-accuracy.md), so the jump hangs on
 the exact step sequence. No option that prevents it at an affordable cost has been shown, and
 periodic_switching and `hs_ends_unarmed` stay open at ss_cold.
+
+The same filter that keeps the sequencer (about 500 ohm in each rail of pulse_gen's kit gates,
+10 pF across them) was tried on pulse_gen's logic. In the first 12 runs of the light-load set of
+the note "Steady records: the sequencer jumps in one time step" (ss_cold and ff_hot, 1 and
+10 mA, seed 3) two 1 mA samples still ended a pulse unarmed, against 3 of 36 runs without it, so
+it was not kept. In one of them the pulse at 104.69 us ended in a step of 4.2 ns after steps of
+20.5 and 18.5 ns: at 1 mA the step ceiling of 50 ns lets a late high-side pulse run on coarse
+steps, and the charge trip then falls inside one of them.
+
