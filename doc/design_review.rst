@@ -203,7 +203,8 @@ run that shows the fix. No limit was eased for any of them.
      - Every bench runs with ``klu chgtol=1e-16 method=gear trtol=3``, tighter where a count shows
        a change. trtol=3 still let the sequencer jump at a charge trip in 3 to 4 of 36 light-load
        runs; its rails now pass through 500 ohm each with 10 pF across them, and none of 72 such
-       runs lost its state (note "Steady records: the sequencer jumps in one time step").
+       runs lost its state (note "Steady records: the sequencer jumps in one time step"). One
+       mismatch sample of the clean-clone run of commit 7c34d3d still did, at a slow REQ edge.
      - the ``*_state_changes`` and ``*_ls_unarmed`` rows in every converter run
    * - M2
      - The sequencer counted the 512-cycle SOFT time-out through the whole soft ramp, so a wake

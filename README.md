@@ -27,58 +27,61 @@ and reports power good.
 
 Every figure below is from the schematic (no layout is drawn yet) with the kit cells extracted
 from their layouts, simulated in ngspice 45 with `klu chgtol=1e-16 method=gear trtol=3`, and
-comes from one run, `.ci/run` of commit 02631ec in a clean clone on this machine, except the
-wake figures, which come from `make wake-records` on commit 3b4c4e9 (doc/wake_records.md).
-"open" means that the row is listed in `signoff/pending` with its reason. In that run the
-ss_cold 1 and 10 mA `steady` records and two mismatch samples at 1 mA did not keep their logic
-state: every latch changed in one accepted time step and the converter parked or ran away
-(doc/failures/steady-ss-cold-10ma-state-jump.md), so those runs give no trusted figure.
+comes from one run, `.ci/run` of commit 7c34d3d in a clean clone on this machine, except the
+wake figures, which come from `make wake-records` on commit 3b4c4e9 (doc/wake_records.md), before
+the sequencer's supply filter and the last zcd changes. "open" means that the row is listed in
+`signoff/pending` with its reason. Every nominal `steady` record kept its logic state. One
+mismatch sample (ff_hot, 50 mA, sample 3) lost five sequencer flip-flops at a slow REQ edge and
+parked, so it gives no figure (doc/failures/steady-ss-cold-10ma-state-jump.md).
 
 | Row | Figure | Limit | Worst (corner, load) | Status |
 |---|---|---|---|---|
 | function_typical | steady.vout_error_pct, 10 and 50 mA, tt | 3 % | 1.21 % (tt, 10 mA) | met |
-| function_corners | steady.vout_error_pct, 10 and 50 mA | 3 % | 1.35 % (ff_hot, 10 mA); no value at ss_cold 10 mA and ff_hot 50 mA | open |
-| vout_accuracy | steady.vout_error_pct, 1, 50, 100 mA, 3 mismatch samples | 3 % | 10.1 % in a sample that lost its state; 2.97 % (ff_hot, 50 mA, sample 2) otherwise | open |
-| ripple_100ma | steady.ripple_mv, 100 mA | 15 mVpp | 3.39 mVpp (ff_hot) | met |
-| periodic_switching | steady.period_var_pct, 10, 50, 100 mA | 10 % | 6.67 % (ss_cold, 50 mA); two runs without a value | open |
-| negative_current | steady.il_neg_ma, 1 mA | 10 mA | 2.16 mA (tt); no value at ss_cold | open |
-| efficiency_50ma | steady.efficiency_pct, 50 mA | at least 80 % | 94.74 % (ss_cold); no value at ff_hot | open |
-| efficiency_50ma_stretch | steady.efficiency_pct, 50 mA, tt | 90 % (stretch) | 94.87 % | met |
-| shutdown_current | shutdown.iin_ua, ff_hot | 5 uA | 0.645 uA | met |
+| function_corners | steady.vout_error_pct, 10 and 50 mA | 3 % | 2.39 % (ff_hot, 50 mA) | met |
+| vout_accuracy | steady.vout_error_pct, 1, 50, 100 mA, 3 mismatch samples | 3 % | 3.03 % (ff_hot, 50 mA, sample 2); no value in sample 3 | open |
+| ripple_100ma | steady.ripple_mv, 100 mA | 15 mVpp | 3.40 mVpp (ff_hot) | met |
+| periodic_switching | steady.period_var_pct, 10, 50, 100 mA | 10 % | 7.50 % (ff_hot, 50 mA) | met |
+| negative_current | steady.il_neg_ma, 1 mA | 10 mA | 2.76 mA (ss_cold) | met |
+| efficiency_50ma | steady.efficiency_pct, 50 mA | at least 80 % | 93.96 % (ff_hot) | met |
+| efficiency_50ma_stretch | steady.efficiency_pct, 50 mA, tt | 90 % (stretch) | 94.98 % | met |
+| shutdown_current | shutdown.iin_ua, ff_hot | 5 uA | 0.646 uA | met |
 | noload_current | noload.iin_ua, tt | 150 uA | 50.1 uA | met |
 | wake_peak_current | wake.il_peak_ma, 10 and 100 mA | 400 mA | 288.8 mA (ff_hot) in the wake records; no value in CI | open |
 | wake_time | wake.wake_time_us, 10 mA | 25 us | 20.37 us (ss_cold) in the wake records; no value in CI | open |
 | wake_overshoot | wake.vout_peak_v, 10 mA | 1.26 V | 1.224 V (ff_hot) in the wake records; no value in CI | open |
-| load_step_undershoot | step.undershoot_mv | 40 mV (stretch) | 36.7 mV (ss_cold) | met |
-| loop_stability | step.recovery_us | 10 us | 2.16 us (ff_hot) | met |
+| load_step_undershoot | step.undershoot_mv | 40 mV (stretch) | 36.7 mV | met |
+| loop_stability | step.recovery_us | 10 us | 2.17 us (tt) | met |
 | bias_startup | bias.start_us | 2 us | 0.071 us (ss_cold) | met |
 | model_agreement | model.fsw_error_pct | 15 % | no model yet | open |
 | logic_bench | logic.failures | 0 | no bench yet | open |
 | flow_slack_slow, flow_slack_fast, flow_violations | flow | 0 ns, 0 | no flow script yet | open |
 
+The nominal records regulate at +2.39 % (ff_hot, 50 mA) to -0.57 % (ss_cold, 100 mA) from 1.2 V.
+
 Rows of the project's own, from the same run:
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| state_changes, ls_unarmed and hs_ends_unarmed of steady | 0 | no value at ss_cold 1 and 10 mA and ff_hot 50 mA; 5 and 1 in mismatch samples | open |
+| state_changes, ls_unarmed and hs_ends_unarmed of steady, nominal | 0 | 0 in all 12 records | met |
+| the same with mismatch | 0 | no value in ff_hot 50 mA sample 3; hs_ends_unarmed 3 in ss_cold 1 mA sample 2 and 1 to 2 in the three ss_cold 50 mA samples | open |
 | state_changes and ls_unarmed of noload, shutdown, step (3 corners), wake_park | 0 | 0 | met |
 | step lengths against the RTL, noload, shutdown and wake_park | 0 cycles | 0 | met |
 | wake_vout_pgood (Vout when PGOOD rises) | 3 % | 6.33 % (ss_cold, 10 mA, wake records) | open |
 | bias_start_sequencer | 0.25 us | 0.071 us (ss_cold) | met |
-| comparator_delay, comparator_delay_margin | 10, 8 ns | 7.01 ns (ss_cold, `signoff sim` after the bench's steps were centred on the trimmed divider; 12.29 ns in the CI run before) | met |
-| zero_cross_delay, zero_cross_delay_margin | 20, 16 ns | 19.89 ns (ss_cold) | met, open |
+| comparator_delay, comparator_delay_margin | 10, 8 ns | 7.01 ns (ss_cold) | met |
+| zero_cross_delay, zero_cross_delay_margin | 20, 16 ns | 19.88 ns (ss_cold) | met, open |
 | zcd_settling_zc, zcd_settling_vl | 0 | 0 | met |
-| zcd_device_voltage | 1.98 V | 2.12 V (ff_hot) | open |
-| pulse_charge, pulse_charge_mismatch | 17 to 23 nC | 20.09 to 21.76 nC | met |
+| zcd_device_voltage | 1.98 V | 2.068 V (ff_hot) | open |
+| pulse_charge, pulse_charge_mismatch | 17 to 23 nC | 19.86 to 21.19 nC | met |
 | pulse_gen_cases | 0 | 0 | met |
 | dead_time_rise, dead_time_fall | 1 to 5 ns | 1.49 to 3.62 ns | met |
-| valley_run, valley_soft | 150 to 250, 110 to 180 mA | 176.9 to 192.6, 151.6 to 165.2 mA | met |
+| valley_run, valley_soft | 150 to 250, 110 to 180 mA | 176.9 to 192.7, 151.6 to 165.2 mA | met |
 
 One request gave exactly one high-side pulse in the tt `steady` records read at 10 mA (24 of 24
 requests, pulses of 398.8 to 402.2 ns) and at 100 mA (36 of 36, 184 to 394 ns), from
 `signoff sim` of commits d5e9efd and 3b4c4e9 on the schematic. At ss_cold the HS latch of
-pulse_gen jumped inside one time step twice in each of the 10 and 50 mA records, ending a pulse
-8 ns early with no low side (doc/failures/pulse_gen-hs-latch-flip.md).
+pulse_gen can still reset inside one time step at the charge trip without arming the low side,
+which ends that pulse with no low side (doc/failures/pulse_gen-hs-latch-flip.md).
 
 ## Sequencer
 
@@ -136,25 +139,24 @@ RUN and CLK held low; `noload` and `shutdown` start in RUN with the clock runnin
 `wake_park` run the clock from before EN. Each converter deck logs its analysis CPU, and
 `.ci/run` prints each bench's runs, stopped runs, longest run, CPU and wall minutes and their sum.
 
-| Bench | Runs | CPU of one run (clean-clone `.ci/run` of commit 02631ec) |
+| Bench | Runs | CPU of one run (clean-clone `.ci/run` of commit 7c34d3d) |
 |---|---|---|
-| steady, nominal and mismatch samples | 39 | 1.4 (ss_cold, 1 mA) to 22 minutes, 321 in all |
+| steady, nominal and mismatch samples | 39 | up to 26 minutes, 356 in all |
 | wake | 6 | stopped at 10 minutes (67 to 108 minutes to the end in the wake records) |
-| noload | 1 | 19 minutes |
+| noload | 1 | 25 minutes |
 | shutdown | 1 | 8 minutes |
-| step | 3 | up to 17 minutes |
-| wake_park | 1 | 9 minutes |
-| pulse_gen | 12 | up to 7 minutes |
+| step | 3 | up to 23 minutes |
+| wake_park | 1 | 14 minutes |
+| pulse_gen | 12 | up to 8 minutes |
 
-The whole run took 496 CPU minutes and 70 minutes on 8 cores, against CI's 90.
+The whole run took 564 CPU minutes and 76 minutes on 8 cores, against CI's 90.
 
 `steady` starts with the coil at the load current and Vout 5 mV from 1.2 V (under it from
 10 mA up, so REQ is high from the first time step, and over it at 1 mA), and allows 3 us of
-settling as before. The record has settled from the first period that the next one matches
+settling, seven periods at 50 mA, and 50 us at 1 mA for a sample whose trip lies low. The record has settled from the first period that the next one matches
 within 2%, and the measurement takes the last 20 periods (4 for mismatch samples, 2 at 1 mA),
-all of which must come later, or fails the record. The records are as long as before, and the
-settled deck's runs took 98 s at tt 1 mA and 12 to 17 minutes at 10 mA
-(doc/failures/converter-time-step-accuracy.md).
+all of which must come later, or fails the record. In the run above a tt record took 4.6
+minutes at 1 mA, 14 at 10 mA, 16 at 50 mA and 23 at 100 mA.
 
 A `wake` run costs about 45 minutes of CPU at 10 mA run alone (tt, 2,678 s) and 67 to 70
 minutes beside seven other runs, and the 100 mA runs cost more. Three recorded attempts (the

@@ -54,6 +54,14 @@ circuit moves, and none of the 72 filtered runs lost the sequencer state.
 
 ## Still open
 
+The filter keeps the sequencer where the disturbance reaches it through its rails, not where it
+arrives on an input. In the clean-clone `.ci/run` of commit 7c34d3d the ff_hot 50 mA mismatch
+sample 3 lost five flip-flops at 1.5068 us in a step of 0.26 ns after 1.35 ns, while REQ was
+rising slowly from the comparator (0.10 of AVDD) and the gated clock came up to 0.05 of AVDD. The
+trtol=1 case above has the same signature, so the next step is a REQ edge into the sequencer
+that is fast and clean (a regenerative output stage or a hysteretic buffer), with the same
+population runs.
+
 The HS latch of pulse_gen still resets inside one step at the charge trip without setting
 ARMED, so a high-side pulse ends with no low side (`hs_ends_unarmed`). At ss_cold it repeats at
 every pulse of some mismatch samples (all of the 1 mA sample 30003, seed 3). It ended pulses in
