@@ -7,7 +7,7 @@ xsequencer CLK RST_N EN REQ BIAS_EN CMP_EN DRV_EN SOFT PGOOD SEQ_VDD SEQ_VSS seq
 
 * sequencer supply filter
 * The sequencer's rails reach AVDD and AVSS through about 500 ohm each, with
-* 10 pF of MIM across them (5 ns), so the edges of the control core and the
+* 10 pF of MIM across them (10 ns through both), so the edges of the control core and the
 * power stage stay off its flip-flops. Its clock load takes about 0.3 pC an
 * edge, some 30 mV of droop. With the rails shared, light-load steady runs
 * lost the sequencer state inside one time step
