@@ -2,7 +2,7 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed, by reviewers who had no part in it and who worked
-concrete cases through it at the worst corner. A second reading of the plan added case S1, the converter runs added S2 and S3, a review of the first converter added L1 to L10, and a review of the corner runs added M1 to M17. Each
+concrete cases through it at the worst corner. A second reading of the plan added case S1, the converter runs added S2 and S3, a review of the first converter added L1 to L10, a review of the corner runs added M1 to M17, and runs with other packages and PGOOD loads added M18. Each
 finding below names the failing case, how much it matters, what the plan now does about it, and the
 run that shows the fix. No limit was eased for any of them.
 
@@ -324,3 +324,9 @@ run that shows the fix. No limit was eased for any of them.
      - A deck logs its analysis CPU with rusage; a run without it, or as long as its time-out,
        counts for the bench's whole minutes.
      - ``make test-measure``; the run times printed by ``.ci/run``
+   * - M18
+     - Neither package nor PGOOD load was named; 1 nH bonds on VIN, PGND and SW break the valley
+       limit; a pad breaks PGOOD at ss_cold.
+     - wake_peak_current; PGOOD
+     - Datasheet: 0.5 nH bonds, PGOOD load at most 1 pF.
+     - the benches' board

@@ -32,7 +32,12 @@ wake figures, which come from `make wake-records` on commit 3b4c4e9 (doc/wake_re
 the sequencer's supply filter and the last zcd changes. "open" means that the row is listed in
 `signoff/pending` with its reason. Every nominal `steady` record kept its logic state. One
 mismatch sample (ff_hot, 50 mA, sample 3) lost five sequencer flip-flops at a slow REQ edge and
-parked, so it gives no figure (doc/failures/steady-ss-cold-10ma-state-jump.md).
+parked, so it gives no figure (doc/failures/steady-ss-cold-10ma-state-jump.md). Every
+converter figure is taken on the benches' board (`benches/board.spice`), which is its condition:
+VIN, PGND and SW through 0.5 nH and 25 mohm each, AVDD and AVSS through 1 nH and 100 mohm, a
+10 uF board capacitor, the 2.2 uH, 0.1 ohm coil, the 1 uF, 20 mohm output capacitor and 1 pF on
+PGOOD. The datasheet's Operating conditions give these bonds as the package and 1 pF as the most
+that PGOOD drives.
 
 | Row | Figure | Limit | Worst (corner, load) | Status |
 |---|---|---|---|---|
@@ -181,7 +186,7 @@ doc/wake_records.md. The specification's aim of 30 minutes for the whole CI is n
 | CLK | input | 16 MHz clock |
 | EN | input | enable, active high |
 | RST_N | input | power-on reset, active low |
-| PGOOD | output | power good, high when regulating |
+| PGOOD | output | power good, high when regulating; drives at most 1 pF, so buffer it before a pad |
 
 ## Getting started
 

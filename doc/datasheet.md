@@ -20,6 +20,11 @@ in RUN. "state lost" marks a record in which kit latches changed state inside on
 | Output capacitor | 1 uF, 20 mohm ESR, off-chip |
 | Reference | 0.6 V at VREF |
 | Clock | 16 MHz at CLK |
+| Package | VIN, PGND and SW at most 0.5 nH each (two bond wires), AVDD and AVSS 1 nH |
+| PGOOD load | at most 1 pF; buffer PGOOD before a pad |
+
+With single 1 nH bonds on VIN, PGND and SW the valley limit fails at tt and ff_hot, and the coil
+current during wake-up exceeds 400 mA.
 
 ## Characteristics
 
