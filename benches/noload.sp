@@ -4,10 +4,13 @@
 * wake again with the output still above its threshold
 .param en_start = 1
 .param t_en = 10n
+* EN is low for 1 us, which holds the 8 parking cycles after its
+* synchroniser; the window that the input current is read in starts 1 us
+* after PGOOD, about 5.3 us after EN rises again, and lasts about 2.4 us.
 .param t_off = 0.3u
-.param t_back = 2.3u
+.param t_back = 1.3u
 .param vout_start = 1.22
-.param t_stop = 11u
+.param t_stop = 10u
 
 .include $ROOT/spice/ourpulsebuck.spice
 .include $ROOT/benches/board.spice

@@ -7,7 +7,11 @@
 .param t_back = 2
 .param vout_start = 1.2
 .param t_load = 50n
-.param t_step = 10u
+* Three 10 mA periods (about 3 us each at ss_cold) come before the step, and
+* 5 us after it hold the recovery, which took at most 2.2 us, and the last
+* two 100 mA periods that the final level is read from.
+.param t_step = 8u
+.param t_after = 5u
 
 .include $ROOT/spice/ourpulsebuck.spice
 .include $ROOT/benches/board.spice
@@ -24,7 +28,7 @@ rload load_node 0 120
 istep vout 0 pwl(0 0 {t_step} 0 {t_step + 100n} 90m)
 vstep_mark step_mark 0 pwl(0 0 {t_step} 0 {t_step + 100n} 1)
 
-.tran 5n {t_step + 8u} 0 20n
+.tran 5n {t_step + t_after} 0 20n
 
 .control
 set num_threads=1

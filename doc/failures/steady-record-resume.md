@@ -20,6 +20,23 @@ although it did in a small RC test, and the first steps after it let the kit lat
 
 ## Fix
 
-`steady` runs in one piece to a fixed end. The measurement, not the deck, decides whether the
-last periods are steady, and fails the record if they are not. No converter bench stops and
-resumes a transient.
+`steady` then ran in one piece to a fixed end, and the measurement, not the deck, decided
+whether the last periods were steady, failing the record if they were not. The measurement
+still decides; the second version below only ends the record earlier.
+
+## Second version
+
+With the sequencer's supply filter in the top cell (sequencer-wake-cpu.md and the wake notes),
+`steady` stops again before its fixed end, but only at high-side rises: `stop when` on GP
+crossing half the supply, then `resume`, twice a period, and the run ends at the rise after the
+one that completes the measured periods. No time-ramp source or time condition is used. Each
+rise is read from the two time points around it, as the measurement reads it, and settling is
+judged at the measurement's own 2 %.
+
+The trajectory is still not that of a run in one piece: at tt and 100 mA the first resume, at
+the first rise (11.4 ns), moved the next time points by 2e-15 s, and the records then drift
+apart. Six stopped records kept every sequencer state and armed every low side, with 13 to 53
+resumes each (`signoff sim` of the schematic: tt 100 mA; ff_hot 50 mA nominal and samples 1
+and 2, from the coil at the load current and, as a trial only, from a coil at rest). The fixed
+end stays as the longest record allowed.
+
