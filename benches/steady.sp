@@ -19,27 +19,19 @@
 
 * The record has settled from the first period that the next one matches
 * within settle_fraction, and the measurement takes the last `periods`
-* periods, all of which must come later. The run stops at the high-side
-* pulse that completes them (control section below), so t_stop is only the
-* longest record allowed: at ff_hot and 50 mA the pulses, which start from
-* the load current in the coil, take about six periods to grow to their DCM
-* length, and at 1 mA a mismatch sample whose trip lies 3% below 1.2 V waits
-* about 40 us for its first pulse, because the output falls only 1 mV a
-* microsecond.
+* periods, all of which must come later. At ff_hot and 50 mA the pulses,
+* which start from the load current in the coil, take about six periods to
+* grow to their DCM length, so seven periods are allowed there. At 1 mA a
+* mismatch sample whose trip lies 3% below 1.2 V waits about 40 us for its
+* first pulse, because the output falls only 1 mV a microsecond.
 .param settle_fraction = 0.02
 .param t_settle = {iload < 5m ? 50u : (iload < 20m ? 3u : max(3u, 7 * period_guess))}
-.param t_stop = {t_settle + (periods + 3) * period_guess}
+.param t_stop = {t_settle + (periods + 1) * period_guess}
 
 * The converter idles between pulses at light load, so a longer step
 * ceiling there saves points; pulses and comparator trips set their own
 * steps through the truncation check.
 .param t_max = {iload < 20m ? 50n : 20n}
-
-* values that the control section reads
-.csparam hs_level = {vdd / 2}
-.csparam need_periods = {periods}
-.csparam need_fraction = {settle_fraction}
-.csparam t_end = {t_stop}
 
 .include $ROOT/spice/ourpulsebuck.spice
 .include $ROOT/benches/board.spice
@@ -71,69 +63,7 @@ set num_threads=1
 save v(vout) i(vil) v(xdut.gp) v(supply) i(vsupply) i(vload) v(period_count) v(load_gate)
 save v(avdd) v(clk) v(rst_n) v(xdut.req) v(xdut.hs) v(xdut.ls) v(xdut.xpulse.ct) $seq_clock $seq_state
 save v(settle_node)
-
-* Run from one high-side rise to the next (GP below half the supply) and
-* stop at the rise after the one that completes the measured periods. Each
-* rise is read as the measurement reads it, between the two time points
-* around it, and settling is judged at the measurement's own fraction. A
-* stop pauses the run at an accepted time point and resume goes on from
-* there, but not to the last digit of a run in one piece: at tt and 100 mA
-* the first resume moved the next time points by 2e-15 s, and the two
-* records then drift apart as two solutions of one circuit do
-* (doc/failures/steady-record-resume.md).
-let rises = 0
-let settled_at = -1
-let needed = 1e6
-let rise_1 = 0
-let rise_2 = 0
-let rise_3 = 0
-let finished = 0
-stop when v(xdut.gp) < $&hs_level
 run
-while finished < 0.5
-  let last = time[length(time) - 1]
-  if last >= 0.999999 * t_end
-    * the record reached t_stop; the measurement then finds too few
-    * periods and fails
-    let finished = 1
-  else
-    * the rise as the measurement reads it, between the last two points
-    let hs_before = 1 - v(xdut.gp)[length(time) - 2] / v(supply)[length(time) - 2]
-    let hs_after = 1 - v(xdut.gp)[length(time) - 1] / v(supply)[length(time) - 1]
-    let rise_step = last - time[length(time) - 2]
-    let rise_1 = rise_2
-    let rise_2 = rise_3
-    let rise_3 = time[length(time) - 2] + rise_step * (0.5 - hs_before) / (hs_after - hs_before)
-    let rises = rises + 1
-    if settled_at < 0
-      if rises >= 3
-        let period_1 = rise_2 - rise_1
-        let period_2 = rise_3 - rise_2
-        if abs(period_2 - period_1) <= need_fraction * period_1
-          let settled_at = rises - 3
-          let needed = settled_at + need_periods + 2
-        end
-      end
-    end
-    if rises >= needed
-      let finished = 1
-    else
-      delete all
-      stop when v(xdut.gp) > $&hs_level
-      resume
-      let last = time[length(time) - 1]
-      if last >= 0.999999 * t_end
-        let finished = 1
-      else
-        delete all
-        stop when v(xdut.gp) < $&hs_level
-        resume
-      end
-    end
-  end
-end
-delete all
-echo "record ends at high-side rise $&rises, settled from period $&settled_at"
 rusage time
 
 * converter signals

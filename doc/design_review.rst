@@ -288,7 +288,7 @@ run that shows the fix. No limit was eased for any of them.
      - the CI budget
      - CI held to 90 minutes on 8 cores with the sum printed; the cost of one tt ``wake`` and one
        tt ``steady`` run measured after each lever (sequencer, clock source, board ring). The
-       ``wake`` runs still need about 45 minutes each, so CI stops them at 10 and
+       ``wake`` runs still need about 45 minutes each, so CI stops them after 1 minute and
        ``make wake-records`` runs them to their end into doc/wake_records.md.
      - the run times printed by ``.ci/run``
    * - M13

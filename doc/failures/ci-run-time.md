@@ -7,18 +7,20 @@ minutes of CPU by its run-time table (steady 608, step 101, pulse_gen 62, wake 6
 wake_park 19, shutdown 12, block benches 17), against CI's 90 minutes, and the project's CI
 stopped it at its 120. The same benches had taken 564 CPU minutes and 76 minutes in the
 clean-clone run of commit 7c34d3d: the tt 1 mA `steady` record alone took 276 s of CPU there and
-342 s on the later machine, so the host, not the circuit, had grown slower.
+342 s on the later machine. Between the two commits only comments and documents changed, so the
+host, not the circuit, had grown slower.
 
 ## Cause
 
 Every converter record costs about 1,400 to 1,750 accepted time points a switching period,
 nearly all of them in the logic of pulse_gen, zcd and the driver at each edge, where
 `chgtol=1e-16` takes steps of 5 to 15 ps while a kit gate switches. Each point costs about three
-Newton iterations, and three quarters of an iteration's device evaluation is the sequencer's
-774 kit transistors, static while CLK is held low (a tt 100 mA record of 5 us: 1,329 s of CPU,
+Newton iterations, and three quarters of an iteration's device evaluation is the sequencer's,
+whose 15 flip-flops and gates sit static while CLK is held low (a tt 100 mA record of 5 us: 1,329 s of CPU,
 336 s with the sequencer replaced by resistors, a measurement only, both at 26,300 accepted and
-11,900 rejected points). `bypass=1` was slower, and a higher Newton iteration limit (itl4=20)
-changed nothing, since the rejected points are rejected by the truncation check, not by Newton.
+11,900 rejected points). A run with `bypass=1` had used more CPU than that whole record
+when it was stopped, and a higher Newton iteration limit (itl4=20, tt 100 mA, 2 us) changed
+nothing, since the rejected points are rejected by the truncation check, not by Newton.
 
 The records were longer than their measurements need: a `steady` record ran to a fixed end
 sized for the slowest corner's settling and longest period (the tt 100 mA record held 35 periods
@@ -28,18 +30,25 @@ it, the pulse_gen case record ran at a 0.2 ns step ceiling, and each `wake` run 
 
 ## Fix
 
-- `steady` stops at the high-side pulse after the one that completes its measured periods,
-  with settling judged as the measurement judges it (steady-record-resume.md, second version).
-  A tt 100 mA record took 1,916 s instead of 2,520 s, with a vout error of 0.025 % against
-  0.061 % and a period spread of 0.39 % against 0.12 % over 20 periods.
-- `step` steps at 8 us and ends 5 us after the step: at ss_cold the recovery took 1.22 us
-  and the undershoot was 37.7 mV against 36.7 mV over the longer record.
-- `noload` parks for 1 us instead of 2 and ends at 10 us.
+- `step` steps at 8 us and ends 5 us after the step: at ss_cold the recovery took 1.22 us and
+  the undershoot was 37.7 mV, against 36.7 mV over the longer record.
+- `noload` parks for 1 us instead of 2 and ends at 10 us; at tt it gave 50.05 uA and every
+  sequencer step as the RTL.
 - pulse_gen's case record runs at a 0.5 ns step ceiling; every case still ended as the cycle
   logic says at all three corners.
 - A `wake` run stops after 1 minute, since it cannot end inside CI's budget
   (sequencer-wake-cpu.md); `make wake-records` runs the six to their end.
-- `steady` is the first bench of the configuration.
+- `steady` is the first bench of the configuration, so its long nominal records start first.
 
 Figures from `signoff sim` on the schematic, run beside up to ten other runs on 8 cores, so the
 CPU figures carry that load.
+
+## Not done
+
+`steady` keeps its fixed record lengths. Ending each record at the pulse that completes its
+measured periods, which saved 24 % on the tt 100 mA record (1,916 s against 2,520 s), needs
+`stop` and `resume` inside the run, and both versions tried disturbed the logic
+(steady-record-resume.md). Shorter fixed records would need each corner's settling, which was
+read only at tt 100 mA (none) and ff_hot 50 mA (five and six periods). With the `steady` bench
+at about 600 of the remaining CPU minutes, the sign-off stays near CI's 90 minutes on a host as
+slow as the one above.

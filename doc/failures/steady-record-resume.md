@@ -24,19 +24,25 @@ although it did in a small RC test, and the first steps after it let the kit lat
 whether the last periods were steady, failing the record if they were not. The measurement
 still decides; the second version below only ends the record earlier.
 
-## Second version
+## Second and third versions
 
-With the sequencer's supply filter in the top cell (sequencer-wake-cpu.md and the wake notes),
-`steady` stops again before its fixed end, but only at high-side rises: `stop when` on GP
-crossing half the supply, then `resume`, twice a period, and the run ends at the rise after the
-one that completes the measured periods. No time-ramp source or time condition is used. Each
-rise is read from the two time points around it, as the measurement reads it, and settling is
-judged at the measurement's own 2 %.
+With the sequencer's supply filter in the top cell, `steady` was tried twice more with stops
+before its fixed end, to save CPU (ci-run-time.md): the run paused twice a period and ended at
+the pulse after the one that completes the measured periods, each rise read as the measurement
+reads it. No time condition or time-ramp source was used.
 
-The trajectory is still not that of a run in one piece: at tt and 100 mA the first resume, at
-the first rise (11.4 ns), moved the next time points by 2e-15 s, and the records then drift
-apart. Six stopped records kept every sequencer state and armed every low side, with 13 to 53
-resumes each (`signoff sim` of the schematic: tt 100 mA; ff_hot 50 mA nominal and samples 1
-and 2, from the coil at the load current and, as a trial only, from a coil at rest). The fixed
-end stays as the longest record allowed.
+- Pauses at the high-side edges (`stop when` on GP crossing half the supply). The trajectory
+  left that of a run in one piece at the first resume (tt, 100 mA: the time points after it
+  moved by 2e-15 s, and the records then drifted apart). Six records at tt 100 mA and ff_hot
+  50 mA kept every state, but in the clean-clone `.ci/run` of commit 5071e04, stopped after 20
+  minutes, the tt 1 mA samples 1 and 3 showed one and two high-side pulses with no low side:
+  in sample 1 the HS latch fell 1.5 ns after the resume at the third rise and set again 0.4 ns
+  later.
+- Pauses at moments when no latch switches (a 40 ns lagged copy of C_T crossing 15 % of the
+  supply, inside the high-side pulse and early in the low-side pulse). In the tt 1 mA nominal
+  record (`signoff sim`, schematic) six sequencer flip-flops changed at the first pulse, 10 to
+  11 us in, and the converter parked; sample 2 ended with two pulses.
 
+In both, ngspice printed "Too many iterations without convergence" at the first pause instead
+of "pause requested". So a pause and resume can disturb this circuit wherever they fall, and
+`steady` runs in one piece to its fixed end.
