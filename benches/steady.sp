@@ -24,8 +24,12 @@
 * grow to their DCM length, so seven periods are allowed there. At 1 mA a
 * mismatch sample whose trip lies 3% below 1.2 V waits about 40 us for its
 * first pulse, because the output falls only 1 mV a microsecond.
+* At 100 mA the converter runs continuously from the start with the coil at
+* the load current, and every 100 mA record of the clean-clone .ci/run of
+* commit c4e38ed had settled within three periods of 251 to 301 ns, so 1.5 us
+* are allowed there.
 .param settle_fraction = 0.02
-.param t_settle = {iload < 5m ? 50u : (iload < 20m ? 3u : max(3u, 7 * period_guess))}
+.param t_settle = {iload < 5m ? 50u : (iload < 20m ? 3u : (iload > 80m ? 1.5u : max(3u, 7 * period_guess)))}
 .param t_stop = {t_settle + (periods + 1) * period_guess}
 
 * The converter idles between pulses at light load, so a longer step

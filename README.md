@@ -27,7 +27,8 @@ and reports power good.
 
 Every figure below is from the schematic (no layout is drawn yet) with the kit cells extracted
 from their layouts, simulated in ngspice 45 with `klu chgtol=1e-16 method=gear trtol=3`, and
-comes from one run, `.ci/run` of commit 7c34d3d in a clean clone on this machine, except the
+comes from one run, `.ci/run` of commit c4e38ed in a clean clone on this machine (its `steady`
+records are those of commit 7c34d3d's run, the same decks on the same netlists), except the
 wake figures, which come from `make wake-records` on commit 3b4c4e9 (doc/wake_records.md), before
 the sequencer's supply filter and the last zcd changes. "open" means that the row is listed in
 `signoff/pending` with its reason. Every nominal `steady` record kept its logic state. One
@@ -54,8 +55,8 @@ that PGOOD drives.
 | wake_peak_current | wake.il_peak_ma, 10 and 100 mA | 400 mA | 288.8 mA (ff_hot) in the wake records; no value in CI | open |
 | wake_time | wake.wake_time_us, 10 mA | 25 us | 20.37 us (ss_cold) in the wake records; no value in CI | open |
 | wake_overshoot | wake.vout_peak_v, 10 mA | 1.26 V | 1.224 V (ff_hot) in the wake records; no value in CI | open |
-| load_step_undershoot | step.undershoot_mv | 40 mV (stretch) | 36.7 mV | met |
-| loop_stability | step.recovery_us | 10 us | 2.17 us (tt) | met |
+| load_step_undershoot | step.undershoot_mv | 40 mV (stretch) | 37.7 mV (ss_cold) | met |
+| loop_stability | step.recovery_us | 10 us | 2.05 us (ff_hot) | met |
 | bias_startup | bias.start_us | 2 us | 0.071 us (ss_cold) | met |
 | model_agreement | model.fsw_error_pct | 15 % | no model yet | open |
 | logic_bench | logic.failures | 0 | no bench yet | open |
@@ -144,33 +145,38 @@ RUN and CLK held low; `noload` and `shutdown` start in RUN with the clock runnin
 `wake_park` run the clock from before EN. Each converter deck logs its analysis CPU, and
 `.ci/run` prints each bench's runs, stopped runs, longest run, CPU and wall minutes and their sum.
 
-| Bench | Runs | CPU of one run (clean-clone `.ci/run` of commit 7c34d3d) |
+| Bench | Runs | CPU of one run (clean-clone `.ci/run` of commit c4e38ed) |
 |---|---|---|
-| steady, nominal and mismatch samples | 39 | up to 26 minutes, 356 in all |
-| wake | 6 | stopped at 10 minutes (67 to 108 minutes to the end in the wake records) |
-| noload | 1 | 25 minutes |
-| shutdown | 1 | 8 minutes |
-| step | 3 | up to 23 minutes |
-| wake_park | 1 | 14 minutes |
-| pulse_gen | 12 | up to 8 minutes |
+| steady, nominal and mismatch samples | 39 | up to 50 minutes, 835 in all |
+| wake | 6 | stopped after 1 minute (67 to 108 minutes to the end in the wake records) |
+| noload | 1 | 42 minutes |
+| shutdown | 1 | 15 minutes |
+| step | 3 | up to 29 minutes |
+| wake_park | 1 | 25 minutes |
+| pulse_gen | 12 | up to 16 minutes |
 
-The whole run took 564 CPU minutes and 76 minutes on 8 cores, against CI's 90.
+The whole run took 1,077 CPU minutes and 152 minutes on 8 cores, against CI's 90: the same
+`steady` records had taken 356 CPU minutes in the run of commit 7c34d3d on a faster host
+(doc/failures/ci-run-time.md). After that run the 100 mA `steady` records allow 1.5 us of
+settling instead of 3 us, and the time-outs of `steady`, `wake_park` and pulse_gen were raised
+to 75, 45 and 30 minutes; the whole `.ci/run` was not rerun for these.
 
 `steady` starts with the coil at the load current and Vout 5 mV from 1.2 V (under it from
 10 mA up, so REQ is high from the first time step, and over it at 1 mA), and allows 3 us of
-settling, seven periods at 50 mA, and 50 us at 1 mA for a sample whose trip lies low. The record has settled from the first period that the next one matches
+settling (1.5 us at 100 mA), seven periods at 50 mA, and 50 us at 1 mA for a sample whose trip lies low. The record has settled from the first period that the next one matches
 within 2%, and the measurement takes the last 20 periods (4 for mismatch samples, 2 at 1 mA),
-all of which must come later, or fails the record. In the run above a tt record took 4.6
-minutes at 1 mA, 14 at 10 mA, 16 at 50 mA and 23 at 100 mA.
+all of which must come later, or fails the record. In the run above a tt record took 8.8
+minutes at 1 mA, 38 at 10 mA, 46 at 50 mA and 45 at 100 mA.
 
 A `wake` run costs about 45 minutes of CPU at 10 mA run alone (tt, 2,678 s) and 67 to 70
 minutes beside seven other runs, and the 100 mA runs cost more. Three recorded attempts (the
 sequencer rewritten with a gated clock, three clock sources, and the ground bond wire ring
 removed from the board model) did not bring it inside the CI time, because most of a wake
 record's points lie in the pulses of the soft ramp and in the flip-flops' own transitions at
-each clock edge (doc/failures/sequencer-wake-cpu.md). CI therefore stops the `wake` runs at 10
-minutes and their rows stay open, and `make wake-records` runs the six decks to their end into
-doc/wake_records.md. The specification's aim of 30 minutes for the whole CI is not met.
+each clock edge (doc/failures/sequencer-wake-cpu.md). CI therefore stops each `wake` run after
+1 minute and their rows stay open, and `make wake-records` runs the six decks to their end into
+doc/wake_records.md. The specification's aim of 30 minutes for the whole CI is not met
+(doc/failures/ci-run-time.md).
 
 ## Pinout
 

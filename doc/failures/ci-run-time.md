@@ -43,12 +43,23 @@ it, the pulse_gen case record ran at a 0.2 ns step ceiling, and each `wake` run 
 Figures from `signoff sim` on the schematic, run beside up to ten other runs on 8 cores, so the
 CPU figures carry that load.
 
+## Result
+
+The clean-clone `.ci/run` of commit c4e38ed, with these cuts, ended SIGNOFF OPEN after 152
+minutes on 8 cores and 1,077 CPU minutes (steady 835, step 79, pulse_gen 55, noload 42,
+wake_park 25, shutdown 15, block benches 21, wake 6). Its `steady` records were those of the
+run of commit 7c34d3d (same figures), which took 356 CPU minutes there, so the host was again
+slower, by more than the cuts saved. After it the 100 mA `steady` records allow 1.5 us of
+settling instead of 3 us (every 100 mA record of that run settled within three periods), which
+saves about a third of each 100 mA mismatch record; that change was not run through the whole
+`.ci/run`.
+
 ## Not done
 
-`steady` keeps its fixed record lengths. Ending each record at the pulse that completes its
-measured periods, which saved 24 % on the tt 100 mA record (1,916 s against 2,520 s), needs
-`stop` and `resume` inside the run, and both versions tried disturbed the logic
-(steady-record-resume.md). Shorter fixed records would need each corner's settling, which was
-read only at tt 100 mA (none) and ff_hot 50 mA (five and six periods). With the `steady` bench
-at about 600 of the remaining CPU minutes, the sign-off stays near CI's 90 minutes on a host as
-slow as the one above.
+`steady` keeps its fixed record lengths elsewhere. Ending each record at the pulse that
+completes its measured periods, which saved 24 % on the tt 100 mA record (1,916 s against
+2,520 s), needs `stop` and `resume` inside the run, and both versions tried disturbed the logic
+(steady-record-resume.md). The 50 mA records need their seven periods of settling (eight at
+ss_cold 50 mA sample 1), and the 10 mA records already end within a period of what they need.
+With `steady` at 600 to 840 CPU minutes, CI's 90 minutes is met only on a host as fast as that
+of commit 7c34d3d's run.
