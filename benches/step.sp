@@ -7,7 +7,7 @@
 .param t_back = 2
 .param vout_start = 1.2
 .param t_load = 50n
-* Three 10 mA periods (about 3 us each at ss_cold) come before the step, and
+* Three 10 mA pulses (periods of 2.7 to 3.0 us) come before the step, and
 * 5 us after it hold the recovery, which took at most 2.2 us, and the last
 * two 100 mA periods that the final level is read from.
 .param t_step = 8u
