@@ -13,8 +13,9 @@
 .param t_back = 2
 .param vout_start = {iload < 5m ? 1.205 : 1.195}
 
-* Mismatch samples only judge the mean, so they measure four periods.
-.param periods = {iload < 5m ? 2 : (MC_MM_SWITCH > 0 ? 4 : 20)}
+* Mismatch samples only judge the mean, which whole periods give exactly,
+* so they measure two periods.
+.param periods = {iload < 5m ? 2 : (MC_MM_SWITCH > 0 ? 2 : 20)}
 .param period_guess = {max(30n / iload, 330n)}
 
 * The record has settled from the first period that the next one matches
@@ -26,10 +27,11 @@
 * first pulse, because the output falls only 1 mV a microsecond.
 * At 100 mA the converter runs continuously from the start with the coil at
 * the load current, and every 100 mA record of the clean-clone .ci/run of
-* commit c4e38ed had settled within three periods of 251 to 301 ns, so 1.5 us
-* are allowed there.
+* commit c4e38ed had settled within three periods of 251 to 301 ns (0.9 us),
+* so 1 us is allowed there; a record that settles later still holds its
+* measured periods in the extra period at the end, up to about 1.3 us.
 .param settle_fraction = 0.02
-.param t_settle = {iload < 5m ? 50u : (iload < 20m ? 3u : (iload > 80m ? 1.5u : max(3u, 7 * period_guess)))}
+.param t_settle = {iload < 5m ? 50u : (iload < 20m ? 3u : (iload > 80m ? 1u : max(3u, 7 * period_guess)))}
 .param t_stop = {t_settle + (periods + 1) * period_guess}
 
 * The converter idles between pulses at light load, so a longer step
