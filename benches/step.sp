@@ -8,11 +8,13 @@
 .param vout_start = 1.2
 .param t_load = 50n
 * Three 10 mA pulses (periods of 2.7 to 3.0 us) come before the step, and
-* 3.5 us after it hold the recovery, which took at most 2.2 us, and the last
-* two 100 mA periods (0.25 to 0.30 us each) that the final level is read
-* from, with about 0.7 us to spare.
+* 5 us after it hold the recovery, which took at most 2.2 us, and the last
+* two 100 mA periods that the final level is read from.
+* A record ending 3.5 us after the step read the recovery against a final
+* level that was still rising by about 1 mV a period, and found none at tt
+* (doc/failures/ci-run-time.md).
 .param t_step = 8u
-.param t_after = 3.5u
+.param t_after = 5u
 
 .include $ROOT/spice/ourpulsebuck.spice
 .include $ROOT/benches/board.spice

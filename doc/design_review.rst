@@ -286,8 +286,8 @@ run that shows the fix. No limit was eased for any of them.
    * - M12
      - 240 CPU minutes for about 50 converter runs leaves under five minutes a run at trtol=3.
      - the CI budget
-     - CI aimed at 90 minutes on 8 cores with the sum printed (not met: 152 minutes in the
-       clean-clone run of commit c4e38ed, doc/failures/ci-run-time.md); the cost of one tt ``wake`` and one
+     - CI aimed at 90 minutes on 8 cores with the sum printed (not met: 110 minutes and 750 CPU
+       minutes in the clean-clone run of commit c8e8079, doc/failures/ci-run-time.md); the cost of one tt ``wake`` and one
        tt ``steady`` run measured after each lever (sequencer, clock source, board ring). The
        ``wake`` runs still need about 45 minutes each, so CI stops them after 1 minute and
        ``make wake-records`` runs them to their end into doc/wake_records.md.

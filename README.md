@@ -27,10 +27,11 @@ and reports power good.
 
 Every figure below is from the schematic (no layout is drawn yet) with the kit cells extracted
 from their layouts, simulated in ngspice 45 with `klu chgtol=1e-16 method=gear trtol=3`, and
-comes from one run, `.ci/run` of commit c4e38ed in a clean clone on this machine (its `steady`
-records are those of commit 7c34d3d's run, the same decks on the same netlists), except the
-wake figures, which come from `make wake-records` on commit 3b4c4e9 (doc/wake_records.md), before
-the sequencer's supply filter and the last zcd changes. "open" means that the row is listed in
+comes from one run, `.ci/run` of commit c8e8079 in a clean clone on this machine, except the
+`step` figures, which come from the `.ci/run` of commit c4e38ed, whose `step` deck (5 us after
+the step) the present one equals (c8e8079's records ended 3.5 us after it, see "Simulation
+time"), and the wake figures, which come from `make wake-records` on commit 3b4c4e9 (doc/wake_records.md), before the
+sequencer's supply filter and the last zcd changes. "open" means that the row is listed in
 `signoff/pending` with its reason. Every nominal `steady` record kept its logic state. One
 mismatch sample (ff_hot, 50 mA, sample 3) lost five sequencer flip-flops at a slow REQ edge and
 parked, so it gives no figure (doc/failures/steady-ss-cold-10ma-state-jump.md). Every
@@ -44,8 +45,8 @@ that PGOOD drives.
 |---|---|---|---|---|
 | function_typical | steady.vout_error_pct, 10 and 50 mA, tt | 3 % | 1.21 % (tt, 10 mA) | met |
 | function_corners | steady.vout_error_pct, 10 and 50 mA | 3 % | 2.39 % (ff_hot, 50 mA) | met |
-| vout_accuracy | steady.vout_error_pct, 1, 50, 100 mA, 3 mismatch samples | 3 % | 3.03 % (ff_hot, 50 mA, sample 2); no value in sample 3 | open |
-| ripple_100ma | steady.ripple_mv, 100 mA | 15 mVpp | 3.40 mVpp (ff_hot) | met |
+| vout_accuracy | steady.vout_error_pct, 1, 50, 100 mA, 3 mismatch samples | 3 % | 3.01 % (ff_hot, 50 mA, sample 2); no value in sample 3 | open |
+| ripple_100ma | steady.ripple_mv, 100 mA | 15 mVpp | 5.20 mVpp (ff_hot) | met |
 | periodic_switching | steady.period_var_pct, 10, 50, 100 mA | 10 % | 7.50 % (ff_hot, 50 mA) | met |
 | negative_current | steady.il_neg_ma, 1 mA | 10 mA | 2.76 mA (ss_cold) | met |
 | efficiency_50ma | steady.efficiency_pct, 50 mA | at least 80 % | 93.96 % (ff_hot) | met |
@@ -62,7 +63,11 @@ that PGOOD drives.
 | logic_bench | logic.failures | 0 | no bench yet | open |
 | flow_slack_slow, flow_slack_fast, flow_violations | flow | 0 ns, 0 | no flow script yet | open |
 
-The nominal records regulate at +2.39 % (ff_hot, 50 mA) to -0.57 % (ss_cold, 100 mA) from 1.2 V.
+The nominal records regulate at +2.39 % (ff_hot, 50 mA) to -0.56 % (ss_cold, 100 mA) from 1.2 V.
+The ripple figure is the peak-to-peak of Vout over the 20 measured periods: at ff_hot and
+100 mA the period mean still rises by 2.6 mV across them, and the largest ripple within one
+period is 2.70 mV (labelled by reading that record). The mean rises because the injection
+network's Rr Cr of 8 us still settles from the preset's start at 1.195 V.
 
 Rows of the project's own, from the same run:
 
@@ -145,28 +150,32 @@ RUN and CLK held low; `noload` and `shutdown` start in RUN with the clock runnin
 `wake_park` run the clock from before EN. Each converter deck logs its analysis CPU, and
 `.ci/run` prints each bench's runs, stopped runs, longest run, CPU and wall minutes and their sum.
 
-| Bench | Runs | CPU of one run (clean-clone `.ci/run` of commit c4e38ed) |
+| Bench | Runs | CPU of one run (clean-clone `.ci/run` of commit c8e8079) |
 |---|---|---|
-| steady, nominal and mismatch samples | 39 | up to 50 minutes, 835 in all |
+| steady, nominal and mismatch samples | 39 | up to 38 minutes, 570 in all |
 | wake | 6 | stopped after 1 minute (67 to 108 minutes to the end in the wake records) |
-| noload | 1 | 42 minutes |
-| shutdown | 1 | 15 minutes |
-| step | 3 | up to 29 minutes |
-| wake_park | 1 | 25 minutes |
-| pulse_gen | 12 | up to 16 minutes |
+| noload | 1 | 37 minutes |
+| shutdown | 1 | 14 minutes |
+| step | 3 | up to 19 minutes (records ending 3.5 us after the step) |
+| wake_park | 1 | 22 minutes |
+| pulse_gen | 12 | up to 11 minutes |
 
-The whole run took 1,077 CPU minutes and 152 minutes on 8 cores, against CI's 90: the same
-`steady` records had taken 356 CPU minutes in the run of commit 7c34d3d on a faster host
-(doc/failures/ci-run-time.md). After that run the 100 mA `steady` records allow 1.5 us of
-settling instead of 3 us, and the time-outs of `steady`, `wake_park` and pulse_gen were raised
-to 75, 45 and 30 minutes; the whole `.ci/run` was not rerun for these.
+The whole run took 750 CPU minutes and 110 minutes on 8 cores (build and tests included),
+against CI's 90; the run of commit c4e38ed had taken 1,077 CPU minutes and 152 minutes, on a
+host that ran the same records slower (the tt 50 mA nominal record: 46 against 38 minutes;
+doc/failures/ci-run-time.md). After the
+run the `step` records end 5 us after the step again, as in c4e38ed's run, because 3.5 us read
+the recovery against a final level that was still rising (the tt recovery came out 0 us); that
+adds about 15 CPU minutes, and the whole `.ci/run` was not rerun for it.
 
 `steady` starts with the coil at the load current and Vout 5 mV from 1.2 V (under it from
 10 mA up, so REQ is high from the first time step, and over it at 1 mA), and allows 3 us of
-settling (1.5 us at 100 mA), seven periods at 50 mA, and 50 us at 1 mA for a sample whose trip lies low. The record has settled from the first period that the next one matches
-within 2%, and the measurement takes the last 20 periods (4 for mismatch samples, 2 at 1 mA),
-all of which must come later, or fails the record. In the run above a tt record took 8.8
-minutes at 1 mA, 38 at 10 mA, 46 at 50 mA and 45 at 100 mA.
+settling (1 us at 100 mA), seven periods at 50 mA, and 50 us at 1 mA for a sample whose trip
+lies low. The record has settled from the first period that the next one matches within 2%, and
+the measurement takes the last 20 periods (2 for mismatch samples and at 1 mA), all of which
+must come later, or fails the record. In the run above a nominal tt record took 8.3 minutes
+at 1 mA, 32 at 10 mA, 38 at 50 mA and 33 at 100 mA, and a mismatch sample 6 to 9 minutes at
+1 mA, 10 to 15 at 50 mA and 7 to 10 at 100 mA.
 
 A `wake` run costs about 45 minutes of CPU at 10 mA run alone (tt, 2,678 s) and 67 to 70
 minutes beside seven other runs, and the 100 mA runs cost more. Three recorded attempts (the
