@@ -69,7 +69,8 @@ The ripple figure is the peak-to-peak of Vout over the 20 measured periods: at f
 period is 2.70 mV (labelled by reading that record). The mean rises because the injection
 network's Rr Cr of 8 us still settles from the preset's start at 1.195 V.
 
-Rows of the project's own, from the same run:
+Rows of the project's own, from the same run (the block figures in it were read from the run of
+c4e38ed, whose block decks and netlists are unchanged since):
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|

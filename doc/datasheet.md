@@ -3,11 +3,14 @@
 ourpulsebuck is a synchronous buck converter macro for SKY130 that regulates 1.2 V from a 1.62 to
 1.98 V supply at 0 to 100 mA. Its on-pulse ends when the charge sensed through one unit of the
 power PMOS reaches about 20 nC, so each pulse delivers a bounded charge. Every figure on this page
-comes from schematic simulation in ngspice 45 (KLU, chgtol=1e-16, gear integration); nothing is
-drawn or extracted yet, and the model is not built yet. The figures come from `.ci/run` of commit
-f1f7f0c in a clean clone, whose converter benches start in regulation with the sequencer preset
-in RUN. "state lost" marks a record in which kit latches changed state inside one time step
-(doc/failures/latch-state-flips.md); such a figure does not describe the circuit.
+comes from schematic simulation in ngspice 45 (KLU, chgtol=1e-16, gear integration, trtol=3);
+nothing is drawn or extracted yet, and the model is not built yet. The converter figures come
+from `.ci/run` of commit c8e8079 in a clean clone, whose converter benches start in regulation
+with the sequencer preset in RUN, except the load step's recovery, which comes from the present
+`step` deck (5 us after the step): 2.05 us at ff_hot in the `.ci/run` of commit c4e38ed and
+1.22 us at ss_cold in a `signoff sim` of the same deck. The block figures were read from the
+run of c4e38ed, whose block decks and netlists c8e8079 keeps, and are given as the worst or the
+range over the three corners, as the README lists them. Every nominal converter record kept its logic state.
 
 ## Operating conditions
 
@@ -30,41 +33,53 @@ current during wake-up exceeds 400 mA.
 
 | Parameter | Condition | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Vout | 1 mA | 1.212 V | 1.212 V | no value (run past 40 min) |
-| Vout | 10 mA | 1.218 V | 1.216 V | 1.212 V (state lost) |
-| Vout | 50 mA | 1.218 V | 1.212 V | no value (state lost) |
-| Vout | 100 mA | 1.204 V | 1.197 V | no value (state lost) |
-| Efficiency (estimate, see below) | 50 mA | 94.0 % | 88.8 % | no value |
-| Switching frequency (estimate, see below) | 50 mA | 1.94 MHz | 2.07 MHz | no value |
-| Output ripple | 100 mA | 6.5 mVpp | 6.4 mVpp | no value |
-| Period spread over 20 periods (estimate) | 50 mA | 4.4 % | 18.2 % | no value |
-| Negative coil current | 1 mA | 1.19 mA | 1.81 mA | no value (run past 40 min) |
-| Load step 10 to 100 mA, undershoot | 100 ns edge | 27.1 mV | 36.2 mV | 23.0 mV (state lost) |
-| Load step, back within 1 % | | 1.81 us | 1.50 us | 4.52 us (state lost) |
-| Input current, EN high, no load | | 48.7 uA | | |
-| Input current, EN low | 1.98 V | | | 0.40 uA |
-| Pulse charge Q_P | one high-side pulse | 20.2 nC | 21.5 nC | 18.6 nC |
-| Power PMOS resistance | 14 mm, L 0.35 um | 0.54 ohm | 0.70 ohm | 0.47 ohm |
-| Power NMOS resistance | 2.8 mm, L 0.15 um | 0.33 ohm | 0.36 ohm | 0.36 ohm |
-| Comparator delay | 5 mV overdrive | | 9.5 ns | |
-| Comparator hysteresis | | | 2.00 mV | 2.49 mV |
-| ZC trip on the DCM slope | 0.545 mA/ns | | 19.5 mA | 24.2 mA |
-| Valley limit, SOFT high / low | | 149 / 174 mA | 137 / 161 mA | 154 / 180 mA |
-| Bias start-up | BIAS_EN to 90 % | | 0.071 us | 0.033 us |
+| Vout, mean over whole periods | 1 mA | 1.2089 V | 1.2072 V | 1.2108 V |
+| Vout, mean over whole periods | 10 mA | 1.2145 V | 1.2119 V | 1.2162 V |
+| Vout, mean over whole periods | 50 mA | 1.2136 V | 1.1998 V | 1.2287 V |
+| Vout, mean over whole periods | 100 mA | 1.2005 V | 1.1932 V | 1.2100 V |
+| Efficiency, supply pins to load | 50 mA | 94.98 % | 95.13 % | 93.96 % |
+| Output ripple over 20 periods | 100 mA | 2.64 mVpp | 1.48 mVpp | 5.20 mVpp |
+| Period spread over 20 periods | 10 mA | 0.61 % | 0.52 % | 1.04 % |
+| Period spread over 20 periods | 50 mA | 0.51 % | 0.15 % | 7.50 % |
+| Period spread over 20 periods | 100 mA | 0.26 % | 0.12 % | 1.17 % |
+| Negative coil current | 1 mA | 2.17 mA | 2.76 mA | 1.34 mA |
+| Load step 10 to 100 mA, undershoot | 100 ns edge | 27.6 mV | 37.7 mV | 25.5 mV |
+| Load step, back within 1 % | | not read out | 1.22 us | 2.05 us |
+| Input current, EN high, no load | | 50.05 uA | | |
+| Input current, EN low | 1.98 V | | | 0.646 uA |
 
-Blank cells were not read out for this page; the run printed them. The efficiency moves by about 6 points between trapezoidal and
-gear integration (doc/failures/converter-integration-method.md), so it is an estimate. The
-switching frequency and period spread carry the numerical error of the benches' trtol=7 (tt
-reruns at trtol=1: 1.80 MHz and 2.0 % at 50 mA; doc/failures/converter-time-step-accuracy.md).
+Blank cells have no bench at that corner. Each Vout is measured 1.7 to 2.6 us after the start
+of a record at 100 mA, and later at lighter loads, while the output still settles slowly from
+the benches' start 5 mV from 1.2 V through the injection network (Rr Cr of 8 us): at ff_hot and
+100 mA the period mean rose by 2.6 mV over the 20 measured periods, which is most of the
+5.20 mVpp ripple figure there (the largest ripple within one period was 2.70 mV). The switching
+frequency of the nominal records was not read out for this page.
 
-Wake-up from EN with a discharged output (`wake`, runs allowed 90 minutes in the same `.ci/run`):
+| Block figure | Worst or range over the three corners |
+|---|---|
+| Pulse charge Q_P, one high-side pulse, nominal and mismatch samples | 19.86 to 21.19 nC |
+| Comparator delay, 4.9 to 5.9 mV overdrive | 7.01 ns (ss_cold) |
+| Zero-cross delay | 19.88 ns (ss_cold) |
+| Dead time, GN off to GP on and GP off to GN on | 1.49 to 3.62 ns |
+| Valley limit, SOFT low / high | 176.9 to 192.7 mA / 151.6 to 165.2 mA |
+| Bias start-up, BIAS_EN to 90 % | 0.071 us (ss_cold) |
+
+Wake-up from EN with a discharged output, from the six `wake` runs of `make wake-records` on the
+schematic of commit 3b4c4e9 (doc/wake_records.md), before the sequencer's supply filter and the
+last zcd changes; CI stops these runs after 1 minute, as they need 67 to 108 minutes each:
 
 | Parameter | Condition | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Time to within 2 % of final | 10 mA | 20.4 us | 21.3 us | 20.1 us (state lost) |
-| Vout peak | 10 mA | 1.218 V | 1.211 V | 1.222 V (state lost) |
-| Coil peak | 10 mA | 246 mA | 213 mA | 346 mA (state lost) |
-| Time to within 2 % of final | 100 mA | no value (state lost) | 19.0 us | no value |
+| Time to within 2 % of final | 10 mA | 19.18 us | 20.37 us | 19.45 us |
+| Vout peak | 10 mA | 1.216 V | 1.207 V | 1.224 V |
+| Coil peak | 10 mA | 229.6 mA | 205.2 mA | 288.7 mA |
+| Vout when PGOOD rises, error | 10 mA | 5.18 % | 6.34 % | 3.18 % |
+| Time to within 2 % of final | 100 mA | 15.81 us | 18.87 us (state lost) | 13.79 us |
+| Coil peak | 100 mA | 229.7 mA | 205.2 mA (state lost) | 288.8 mA |
+
+"state lost": two sequencer flip-flops changed without a clock in that run
+(doc/failures/wake-state-change-ss-cold-100ma.md), so its figures do not describe the circuit.
+Vout when PGOOD rises misses the 3 % that the project's row asks (doc/failures/wake-vout-at-pgood.md).
 
 ![steady state at 10 mA, tt](steady_10ma_tt.png)
 
