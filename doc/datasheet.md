@@ -7,8 +7,10 @@ comes from schematic simulation in ngspice 45 (KLU, chgtol=1e-16, gear integrati
 nothing is drawn or extracted yet, and the model is not built yet. The converter figures come
 from `.ci/run` of commit c8e8079 in a clean clone, whose converter benches start in regulation
 with the sequencer preset in RUN, except the load step's recovery, which comes from the present
-`step` deck (5 us after the step): 2.05 us at ff_hot in the `.ci/run` of commit c4e38ed and
-1.22 us at ss_cold in a `signoff sim` of the same deck. The block figures were read from the
+`step` deck (5 us after the step): 1.37 us at tt and 2.05 us at ff_hot in the clean-clone
+`.ci/run` of commit d43a61a (its `step` records, read while the rest of that run went on; ff_hot
+gave the same 2.05 us in the run of c4e38ed) and 1.22 us at ss_cold in a `signoff sim` of the
+same deck. The block figures were read from the
 run of c4e38ed, whose block decks and netlists c8e8079 keeps, and are given as the worst or the
 range over the three corners, as the README lists them. Every nominal converter record kept its logic state.
 
@@ -44,7 +46,7 @@ current during wake-up exceeds 400 mA.
 | Period spread over 20 periods | 100 mA | 0.26 % | 0.12 % | 1.17 % |
 | Negative coil current | 1 mA | 2.17 mA | 2.76 mA | 1.34 mA |
 | Load step 10 to 100 mA, undershoot | 100 ns edge | 27.6 mV | 37.7 mV | 25.5 mV |
-| Load step, back within 1 % | | not read out | 1.22 us | 2.05 us |
+| Load step, back within 1 % | | 1.37 us | 1.22 us | 2.05 us |
 | Input current, EN high, no load | | 50.05 uA | | |
 | Input current, EN low | 1.98 V | | | 0.646 uA |
 
